@@ -1,0 +1,28 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/npath_rx.toml
+
+.PHONY: all deps test check figures bench-times clean
+
+all: check
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# The whole sign-off run, every bench at every corner with its mismatch samples
+check: test
+	$(SIGNOFF) run $(CONFIG)
+
+# Main figures of the receiver at tt, from the schematic
+figures: deps
+	$(SIGNOFF) sim $(CONFIG) rx_1g --corner tt
+	$(SIGNOFF) sim $(CONFIG) rx_300m --corner tt
+
+bench-times:
+	$(PYTHON) tools/bench_times.py build/signoff/npath_rx
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+"""Measurements for the npath_rx testbenches."""
+
+
+class MeasError(Exception):
+    """A record that cannot give a figure."""

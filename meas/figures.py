@@ -1,0 +1,224 @@
+"""Figures of the receiver testbenches, printed as 'name = value' for signoff."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from meas import MeasError
+from meas.kick import decay_db, periodic_residue, worst
+from meas.loop import loop_gain, phase_margin
+from meas.startup import settle_time
+from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db
+from meas.waves import read_complex, read_wrdata
+
+RX_VECTORS = ["rfin", "ioutp", "ioutn", "qoutp", "qoutn", "idd"]
+DRIFT = 2
+
+
+def record(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise MeasError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def receiver_phasors(path, frequencies, start, stop):
+    waves = read_wrdata(path, RX_VECTORS)
+    t, _ = waves["ioutp"]
+    i_out = waves["ioutp"][1] - waves["ioutn"][1]
+    q_out = waves["qoutp"][1] - waves["qoutn"][1]
+    # a quadratic drift term keeps the slow settling of the baseband out of the tones
+    i_tones = phasors(t, i_out, frequencies, start, stop, drift=DRIFT)
+    q_tones = phasors(t, q_out, frequencies, start, stop, drift=DRIFT)
+    return waves, {f: (i_tones[k], q_tones[k]) for k, f in enumerate(frequencies)}
+
+
+def rx(args):
+    offsets = [float(x) for x in args.offsets.split(",")]
+    waves, found = receiver_phasors(record(args.record), offsets, args.start, args.stop)
+    wanted_i, wanted_q = found[offsets[0]]
+    emit("gain_db", gain_db(wanted_i, args.emf))
+    if len(offsets) > 1:
+        far_i, _ = found[offsets[1]]
+        emit("rejection_db", db(wanted_i / far_i))
+    t, node = waves["rfin"]
+    rf = args.lo + offsets[0]
+    emf = -1j * args.emf  # sin() source: E sin(wt) has the phasor -jE
+    emit("s11_db", s11_db(phasor(t, node, rf, args.start, args.stop, step=0.5e-12), emf))
+    if args.irr:
+        emit("irr_db", image_rejection_db(wanted_i, wanted_q))
+    if args.nodes:
+        nodes = read_wrdata(record(args.nodes), ["bbip", "bbin"])
+        t, positive = nodes["bbip"]
+        node = positive - nodes["bbin"][1]
+        node_tones = phasors(t, node, offsets, args.start, args.stop, drift=DRIFT)
+        emit("node_gain_db", gain_db(node_tones[0], args.emf))
+        if len(offsets) > 1:
+            emit("node_rejection_db", db(node_tones[0] / node_tones[1]))
+    if args.power:
+        t, current = waves["idd"]
+        inside = (t >= args.start) & (t <= args.stop)
+        average = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        emit("power_mw", -average * args.vdd * 1e3)
+
+
+def desense(args):
+    offset = float(args.offsets.split(",")[0])
+    gains = []
+    for name in (args.record, args.blocked):
+        _, found = receiver_phasors(record(name), [offset], args.start, args.stop)
+        gains.append(gain_db(found[offset][0], args.emf))
+    emit("gain_db", gains[0])
+    emit("gain_blocked_db", gains[1])
+    emit("gain_drop_db", gains[0] - gains[1])
+
+
+def kick(args):
+    waves = read_wrdata(record(args.record), ["bbip", "bbin", "bbqp", "bbqn", "ioutp", "ioutn", "qoutp", "qoutn"])
+    t, _ = waves["bbip"]
+    decays = []
+    for positive, negative in (("bbip", "bbin"), ("bbqp", "bbqn")):
+        y = waves[positive][1] - waves[negative][1]
+        if args.period:
+            # the reference period ends 0.1 ns before the kick so that no edge leaks into it
+            reference_stop = args.kick - 0.1e-9
+            grid, residue = periodic_residue(t, y, args.period, reference_stop, step=1e-12)
+            decays.append(decay_db(grid, residue, args.kick_end + args.delay, reference_stop - args.period, reference_stop))
+        else:
+            decays.append(decay_db(t, y, args.kick_end + args.delay, args.kick - 50e-9, args.kick))
+    emit("decay_db", worst(*decays))
+    if args.offsets_out:
+        before = (t >= args.kick - 50e-9) & (t <= args.kick)
+        for name, (positive, negative) in (("offset_i_mv", ("ioutp", "ioutn")), ("offset_q_mv", ("qoutp", "qoutn"))):
+            y = waves[positive][1] - waves[negative][1]
+            emit(name, 1e3 * np.mean(y[before]))
+
+
+def startup(args):
+    names = ["vdd", "vbb", "vocm", "ib_nic_i", "ib_nic_q", "ib_tia_i", "ib_tia_q"]
+    waves = read_wrdata(record(args.record), names)
+    t, supply = waves["vdd"]
+    outputs = {name: waves[name][1] for name in names[1:]}
+    nominal = {"vbb": 0.20, "vocm": 0.55}
+    window = {"vbb": 0.10, "vocm": 0.10}
+    for name in names[3:]:
+        nominal[name] = args.current
+        window[name] = 0.25
+    emit("settle_us", 1e6 * settle_time(t, outputs, supply, args.vdd, nominal, window))
+
+
+def held_phases(path, states, vdd):
+    """Checks that exactly one LO phase is high in each held state of the divider."""
+    names = [f"s{state}_lo{phase}" for state in range(states) for phase in (0, 90, 180, 270)]
+    levels = read_wrdata(path, names)
+    for state in range(states):
+        values = [levels[f"s{state}_lo{phase}"][1][-1] for phase in (0, 90, 180, 270)]
+        high = [value > 0.9 * vdd for value in values]
+        low = [value < 0.1 * vdd for value in values]
+        if sum(high) != 1 or sum(low) != 3:
+            raise MeasError(f"state {state}: LO levels {values} are not one phase high")
+        if high.index(True) != state:
+            raise MeasError(f"state {state}: LO{90 * high.index(True)} is high, expected LO{90 * state}")
+
+
+def loops(args):
+    held_phases(record("phases.txt"), args.states, args.vdd)
+    margins = {}
+    for loop in args.loops.split(","):
+        worst_margin = None
+        for state in range(args.states):
+            for side in ("i", "q"):
+                stem = f"{loop}_{side}_s{state}"
+                by_voltage = read_complex(record(f"{stem}_v.txt"), ["ret", "fwd", "cur"])
+                by_current = read_complex(record(f"{stem}_i.txt"), ["ret", "fwd", "cur"])
+                frequency = by_voltage["ret"][0]
+                gain = loop_gain(by_voltage["ret"][1], by_voltage["fwd"][1], by_current["cur"][1])
+                margin = phase_margin(frequency, gain)
+                print(f"{stem}: {margin:.1f} deg")
+                worst_margin = margin if worst_margin is None else min(worst_margin, margin)
+        margins[loop] = worst_margin
+    for loop, margin in margins.items():
+        emit(f"pm_{loop}_deg", margin)
+
+
+def noise(args):
+    spectrum = read_wrdata(record(args.record), ["inoise"])
+    frequency, density = spectrum["inoise"]
+    at = np.interp(args.offset, frequency, density)
+    source = 4 * 1.380649e-23 * (273.15 + args.temp) * args.source_ohm
+    lti = 10 * np.log10(at**2 / source)
+    emit("nf_lti_db", lti)
+    emit("nf_db", lti + 10 * np.log10(np.pi**2 / 8))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.figures")
+    sub = parser.add_subparsers(dest="bench", required=True)
+
+    p = sub.add_parser("rx")
+    p.add_argument("--record", default="rx.txt")
+    p.add_argument("--lo", type=float, required=True)
+    p.add_argument("--offsets", required=True)
+    p.add_argument("--emf", type=float, required=True)
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    p.add_argument("--irr", action="store_true")
+    p.add_argument("--power", action="store_true")
+    p.add_argument("--nodes", default="", help="record of the I baseband nodes, for the error budget")
+    p.set_defaults(run=rx)
+
+    p = sub.add_parser("desense")
+    p.add_argument("--record", default="clean.txt")
+    p.add_argument("--blocked", default="blocked.txt")
+    p.add_argument("--offsets", required=True)
+    p.add_argument("--emf", type=float, required=True)
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.set_defaults(run=desense)
+
+    p = sub.add_parser("kick")
+    p.add_argument("--record", default="kick.txt")
+    p.add_argument("--kick", type=float, required=True)
+    p.add_argument("--kick-end", type=float, required=True)
+    p.add_argument("--delay", type=float, default=5e-9)
+    p.add_argument("--period", type=float, default=0.0)
+    p.add_argument("--offsets-out", action="store_true")
+    p.set_defaults(run=kick)
+
+    p = sub.add_parser("startup")
+    p.add_argument("--record", default="startup.txt")
+    p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    p.add_argument("--current", type=float, required=True)
+    p.set_defaults(run=startup)
+
+    p = sub.add_parser("loops")
+    p.add_argument("--loops", default="tia_dm,tia_cm,nic_cm")
+    p.add_argument("--states", type=int, default=4)
+    p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    p.set_defaults(run=loops)
+
+    p = sub.add_parser("noise")
+    p.add_argument("--record", default="noise.txt")
+    p.add_argument("--offset", type=float, default=5e6)
+    p.add_argument("--source-ohm", type=float, default=2 * 246.7)
+    p.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    p.set_defaults(run=noise)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasError as error:
+        print(f"meas: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+"""Prints the analysis CPU time that ngspice reports for every bench run under a signoff folder."""
+
+import pathlib
+import re
+import sys
+
+PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def main(folder):
+    root = pathlib.Path(folder)
+    logs = sorted(root.rglob("run.log"))
+    if not logs:
+        print(f"bench-times: no run.log under {root}", file=sys.stderr)
+        return 1
+    total = 0.0
+    missing = 0
+    for log in logs:
+        found = PATTERN.findall(log.read_text(errors="replace"))
+        name = str(log.parent.relative_to(root))
+        if not found:
+            print(f"{name:50s} no time reported")
+            missing += 1
+            continue
+        seconds = sum(float(value) for value in found)
+        total += seconds
+        print(f"{name:50s} {seconds:8.1f} s")
+    print(f"{'all runs, one thread each':50s} {total / 60:8.1f} min")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/npath_rx"))
