@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
 
-.PHONY: all deps test check figures bench-times clean
+.PHONY: all deps test check figures nic-share bench-times clean
 
 all: check
 
@@ -20,6 +20,9 @@ check: test
 figures: deps
 	$(SIGNOFF) sim $(CONFIG) rx_1g --corner tt
 	$(SIGNOFF) sim $(CONFIG) rx_300m --corner tt
+
+nic-share:
+	$(PYTHON) tools/nic_share.py --corner tt
 
 bench-times:
 	$(PYTHON) tools/bench_times.py build/signoff/npath_rx

@@ -24,6 +24,6 @@ let ib_nic_q = v.xrx.vamnq#branch
 let ib_tia_i = v.xrx.vamti#branch
 let ib_tia_q = v.xrx.vamtq#branch
 wrdata startup.txt v(vdd) v(xrx.vbb) v(xrx.vocm) ib_nic_i ib_nic_q ib_tia_i ib_tia_q
-rusage time
+rusage totalcputime
 .endc
 .end

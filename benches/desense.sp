@@ -35,6 +35,6 @@ reset
 save v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
 tran 5p 350n 0 10p
 wrdata blocked.txt v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -311,6 +311,6 @@ let fwd3 = v(xr3.sgq)
 let cur3 = -i(v.xr3.vpnq)
 wrdata nic_cm_q_s3_i.txt ret3 fwd3 cur3
 destroy all
-rusage time
+rusage totalcputime
 .endc
 .end

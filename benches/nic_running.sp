@@ -30,6 +30,6 @@ set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 tran 5p 710n 0 10p
 wrdata kick.txt v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -29,6 +29,6 @@ set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 tran 100p 710n 0 1n
 wrdata kick.txt v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
-rusage time
+rusage totalcputime
 .endc
 .end

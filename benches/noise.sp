@@ -31,9 +31,11 @@ XADC4 qoutn 0 adc_load
 
 .control
 set num_threads=1
-noise v(ioutp,ioutn) vin lin 21 4e6 6e6
+noise v(ioutp,ioutn) vin lin 21 4e6 6e6 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
-rusage time
+setplot noise2
+print all > parts.txt
+rusage totalcputime
 .endc
 .end

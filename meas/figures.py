@@ -147,6 +147,60 @@ def loops(args):
         emit(f"pm_{loop}_deg", margin)
 
 
+NOISE_GROUPS = [  # path prefix in the noise testbench, group
+    ("rs", "source"),
+    ("n.xs", "switches"),
+    ("n.xcore.xnic", "nic"),
+    ("r.xcore.xnic", "nic"),
+    ("n.xcore.xmix", "mixer"),
+    ("r.xcore.xmix", "mixer"),
+    ("n.xtia", "tia"),
+    ("r.xtia", "tia"),
+    ("n.xbias", "bias"),
+    ("r.xbias", "bias"),
+    ("n.xadc", "adc"),
+    ("r.xadc", "adc"),
+]
+
+
+def noise_shares(path):
+    """Output noise power by block, from ngspice's integrated noise of every device."""
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: no such record")
+    totals = {}
+    total = None
+    for line in open(path):
+        if "=" not in line or not line.startswith("onoise_total"):
+            continue
+        name, value = (part.strip() for part in line.split("=", 1))
+        try:
+            value = float(value)
+        except ValueError:
+            raise MeasError(f"{path}: unreadable line {line.strip()}") from None
+        if name == "onoise_total":
+            total = value
+            continue
+        device = name[len("onoise_total_"):]
+        leaf = device.rsplit(".", 1)[-1]
+        whole = leaf in ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1", "r1") or ("." not in device and "_" not in device)
+        if whole:
+            totals[device] = value
+    if total is None or not totals:
+        raise MeasError(f"{path}: no integrated noise")
+    shares = {}
+    for device, value in totals.items():
+        group = next((g for prefix, g in NOISE_GROUPS if device.startswith(prefix)), None)
+        if group is None:
+            raise MeasError(f"{path}: {device} belongs to no block")
+        shares[group] = shares.get(group, 0.0) + value**2
+    # PSP totals include correlated gate and drain noise, so the device powers add to about
+    # 13% more than ngspice's own total at tt. The shares are taken of their sum.
+    summed = sum(shares.values())
+    if abs(summed / total**2 - 1.0) > 0.25:
+        raise MeasError(f"{path}: device noise adds to {summed:.4g}, total is {total**2:.4g}")
+    return {group: power / summed for group, power in shares.items()}
+
+
 def noise(args):
     spectrum = read_wrdata(record(args.record), ["inoise"])
     frequency, density = spectrum["inoise"]
@@ -155,6 +209,9 @@ def noise(args):
     lti = 10 * np.log10(at**2 / source)
     emit("nf_lti_db", lti)
     emit("nf_db", lti + 10 * np.log10(np.pi**2 / 8))
+    if args.parts:
+        for group, share in sorted(noise_shares(record(args.parts)).items()):
+            emit(f"noise_{group}_pct", 100.0 * share)
 
 
 def main(argv=None):
@@ -208,6 +265,7 @@ def main(argv=None):
     p.add_argument("--record", default="noise.txt")
     p.add_argument("--offset", type=float, default=5e6)
     p.add_argument("--source-ohm", type=float, default=2 * 246.7)
+    p.add_argument("--parts", default="", help="integrated noise of every device, from print all")
     p.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     p.set_defaults(run=noise)
 

@@ -100,3 +100,23 @@ def test_noise_without_temperature_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert main(["noise"]) == 1
+
+
+def test_noise_shares_by_block():
+    from meas.figures import noise_shares
+
+    # powers 4 (source), 16 + 1 (tia), 4 (nic) in units of 1e-10, of 25 in all
+    shares = noise_shares(os.path.join(CASES, "noise_parts.txt"))
+    assert shares["tia"] == pytest.approx(17 / 25)
+    assert shares["source"] == pytest.approx(4 / 25)
+    assert shares["nic"] == pytest.approx(4 / 25)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_noise_shares_refuse_an_unknown_device(tmp_path):
+    from meas.figures import noise_shares
+
+    path = tmp_path / "parts.txt"
+    path.write_text("onoise_total = 1e-5\nonoise_total_n.xmystery.nsg13_lv_nmos = 1e-5\n")
+    with pytest.raises(MeasError):
+        noise_shares(str(path))

@@ -1,10 +1,10 @@
-"""Prints the analysis CPU time that ngspice reports for every bench run under a signoff folder."""
+"""Prints the time that each ngspice run under a signoff folder reports as its total elapsed time."""
 
 import pathlib
 import re
 import sys
 
-PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 
 
 def main(folder):
@@ -25,7 +25,7 @@ def main(folder):
         seconds = sum(float(value) for value in found)
         total += seconds
         print(f"{name:50s} {seconds:8.1f} s")
-    print(f"{'all runs, one thread each':50s} {total / 60:8.1f} min")
+    print(f"{"all runs, one thread each":50s} {total / 60:8.1f} min")
     return 1 if missing else 0
 
 

@@ -70,7 +70,7 @@ def main():
                 lines.append(f"let cur{n} = {fill(cur)}")
                 lines.append(f"wrdata {stem}_s{n}_{suffix}.txt ret{n} fwd{n} cur{n}")
             lines.append("destroy all")
-    lines.append("rusage time")
+    lines.append("rusage totalcputime")
     lines.append(".endc")
     lines.append(".end")
     target = pathlib.Path(__file__).resolve().parent.parent / "benches" / "loops.sp"

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it against the requirements
+and working each case through with numbers. A second review of the fixed plan found four more
+cases. The tables give each failing case in short, its severity, the fix or the reason for
+none, and the run that now covers it. "Met" and "missed" name the last whole sign-off run
+(REVIEW_RUN), on the schematic with estimated wire loads. No finding is covered by an
+extracted layout yet, because the core is not drawn.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A resistive 234 Ohm TIA input leaves Z_BB at -44 degrees at 5 MHz. With about 1 pF on
+       the RF node, S11 at LO + 5 MHz is -5.7 to -7.6 dB at 1 GHz.
+     - high
+     - Integrator-type Miller TIA, whose input is a conductance in parallel with an
+       inductance. 160 um switches at VBB = 0.20 V. C_ac's bottom plate is a 0.47 pF wire load
+       at RFIN, and every node has its estimated wire load.
+     - Rows s11_1g and s11_300m from rx_1g and rx_300m at every corner. REVIEW_1
+   * - 2
+     - 40 ps LO edges into 0.7 pF of gates cost 9 to 11 mW, and the on-window that slower
+       edges leave was in no budget.
+     - high
+     - Fan-out-4 tapered drivers into 0.4 pF, no edge target. Gain, S11 and image rejection
+       come from transients with the real lo_gen.
+     - Row power at tt, rows gain_1g, gain_300m, function and function_tt. REVIEW_2
+   * - 3
+     - A start-up check that takes final values from the same run passes a reference that
+       never starts.
+     - high
+     - settle_us reads the whole run length when a final value is outside its design window
+       (VBB and VOCM within 10%, currents within 25%) or drifts by more than 1% over the last
+       5 us. The bench ramps the whole receiver's supply in 10 us and runs 20 us past it.
+     - Rows bias_startup and bias_startup_mismatch. The planted fault (VOCM divider legs
+       swapped) must fail bias_startup. REVIEW_3
+   * - 4
+     - No bench breaks the NIC common-mode loop, which crosses over between 0.1 and 1 MHz.
+     - high
+     - The loops bench breaks it between the CM amplifier and the sink diode by Tian's method,
+       with every other loop closed, in all four held states of the divider.
+     - Row nic_pm_cm at every corner. REVIEW_4
+   * - 5
+     - The -8 dBm blocker leaves 19 to 25 mV on each node, and an undegenerated TIA pair loses
+       up to 1.5 dB of g_m.
+     - medium
+     - The TIA input pair is degenerated with 1.5 kOhm of rppd and keeps 0.99 of its g_m at
+       +-50 mV (block testbench, every corner).
+     - Row desense at every corner. REVIEW_5
+   * - 6
+     - At ss_cold a CMFB pair comparing at 0.55 V has no headroom.
+     - medium
+     - The output CM and VOCM pass through identical rppd dividers to 0.275 V. The CMFB tail
+       keeps 0.276 V at ss_cold.
+     - Row tia_pm_cm at ss_cold, rows gain_1g, gain_300m and desense at ss_cold. REVIEW_6
+   * - 7
+     - The difference of NIC tail and sink currents flows through R_F, and no mismatch run
+       looked at the TIA output offset.
+     - medium
+     - R_F is 2.5 kOhm. nic_stopped prints both TIA output offsets.
+     - Rows offset_i_mismatch and offset_q_mismatch (8 samples, mean +- 3 sigma). REVIEW_7
+   * - 8
+     - The NIC's zero lies at 14 to 28 MHz, so it adds little of the 40 MHz rejection.
+     - medium
+     - The rejection budget splits node and TIA. The NIC's share is measured by a variant of
+       rx_1g whose netlist leaves out Cs (tools/nic_share.py), never by a switch in the
+       product.
+     - Row rejection at every corner, and the error budget in the README. REVIEW_8
+   * - 9
+     - The benches as planned needed 222 to 266 CPU-min against 240.
+     - medium
+     - Faults aimed at short benches, one nic_running transient, the model bench split in
+       two. The receiver benches settle for 150 ns and run at reltol = 1e-3.
+     - The CI log prints each simulation's CPU time. REVIEW_9
+   * - 10
+     - The NIC tails and sinks put their noise on the baseband node in band.
+     - low
+     - Printed as an estimate from .noise.
+     - Stretch row noise_figure. REVIEW_10
+   * - 11
+     - A model whose only nonlinearity is TIA output compression overstates the out-of-band
+       IIP3.
+     - low
+     - The model will take third-order terms of the NIC pair, the TIA pair and the switches
+       from DC sweeps.
+     - Not built yet. Stretch row iip3_oob, pending as model_linearity.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the LO running, subtracting the waveform one LO period earlier cancels an undamped
+       5 MHz ring to 3% of itself, so a ring that never decays reads 30 dB.
+     - high
+     - The last LO period before the kick is repeated over the whole record and subtracted.
+       A synthetic undamped 5 MHz ring with 1 GHz ripple reads 0 dB
+       (tests/test_kick.py).
+     - Row nic_lo_running. REVIEW_S1
+   * - 2
+     - The early window holds the kick's own pulse, so an undamped mode reads as decayed.
+     - high
+     - The kick is a single step through 0.5 pF, and the early window starts 5 ns after it in
+       both NIC benches. A synthetic 20 mV spike followed by a steady 0.7 mV ring reads under
+       1 dB (tests/test_kick.py).
+     - Rows nic_lo_stopped, nic_lo_stopped_mismatch and nic_lo_running. REVIEW_S2
+   * - 3
+     - No receiver bench reads the extracted core, so gain, rejection, S11 and desense can
+       pass on the schematic alone.
+     - high
+     - Not built yet. Once the core is drawn, rx_1g, rx_300m and desense include the core
+       extracted in the same CI run, fail when it is missing, and label their figures
+       extracted.
+     - Pending as core_layout.
+   * - 4
+     - The plan's TIA values give about 36 degrees of differential margin.
+     - high
+     - Rebalanced before sizing: C_F 24 pF, f_u 25 MHz, C_sh 130 pF, Cs 38 pF (66 degrees in
+       the LTI model with an ideal OTA).
+     - Row tia_pm_dm at every corner. REVIEW_S4

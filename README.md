@@ -1,0 +1,152 @@
+# npath_rx
+
+npath_rx is a 0.3 to 1.0 GHz mixer-first receiver front end for a sub-GHz industrial IoT
+radio on IHP SG13G2. A single-ended 50 Ohm input is AC-coupled into a passive four-phase
+mixer, and each mixer output node carries a shunt capacitor and a synthesized negative RC
+(a cross-coupled PMOS pair whose sources are joined by Cs in series with Rz). The two make a
+second-order baseband impedance, which the switches translate to the input as a second-order
+N-path band-pass around the LO. A two-stage Miller TIA per I/Q pair drives the ADC. The main
+figure is blocker rejection: with the LO at 1.0 GHz, a tone 40 MHz from the LO must sit at
+least 18 dB below a wanted tone 5 MHz from it.
+
+Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim,
+simulated in ngspice 45. This is the first cut on transistors, on the schematic with
+estimated wire loads. The core is not drawn yet, and there is no model yet.
+
+```
+                CLK2X (2 f_LO, 50 Ohm, 30 ps edges)
+                   |
+              +---------+  LO0 LO90 LO180 LO270 (25%)
+              | lo_gen  |-------------+
+              +---------+             |
+RFIN --C_ac--+-----------------+   +--v------------------------------- npath_core -----+
+ (50 Ohm)    | mixer: four     |   |  BBI_P, BBI_N --130 pF each-- nic(I) --> tia(I) --> IOUTP, IOUTN --> ADC
+             | switches, C_sh  |---+  BBQ_P, BBQ_N --130 pF each-- nic(Q) --> tia(Q) --> QOUTP, QOUTN --> ADC
+             +-----------------+   +--------------------------------------------------+
+              bias: four 20 uA references, VBB 0.20 V, VOCM 0.55 V
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Error budget
+
+ERROR_BUDGET
+
+## Blocks
+
+| Cell | File | Ports | Contents |
+| --- | --- | --- | --- |
+| npath_rx | cells/npath_rx.spice | RFIN CLK2X IOUTP IOUTN QOUTP QOUTN VDD VSS | C_ac (100 pF), npath_core, lo_gen, two tia, bias, wire loads |
+| npath_core | cells/npath_core.spice | RF LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VBB IB_NIC_I IB_NIC_Q VDD VSS | mixer and two nic, the part to be drawn |
+| lo_gen | cells/lo_gen.spice | CLK2X LO0 LO90 LO180 LO270 VDD VSS | clock buffer, divide-by-two of two static latches, four AND gates with tapered drivers |
+| mixer | cells/mixer.spice | RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS | four 160 um NMOS switches and four 130 pF shunt capacitors |
+| nic | cells/nic.spice | P N VBB IBIAS VDD VSS | nic_core (pair, Cs 38 pF, Rz 30 Ohm as eight units, tails, sinks) and nic_cm (CM amplifier) |
+| tia | cells/tia.spice | INP INN OUTP OUTN VOCM IBIAS VDD VSS | tia_ota (two-stage Miller OTA), tia_cmfb, tia_fb (R_F 2.5 kOhm, C_F 24 pF) |
+| bias | cells/bias.spice | VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM | constant-gm and flat-current cores with start-up, current outputs, VBB and the VOCM buffer |
+
+npath_rx_nodes in cells/npath_rx.spice is the same receiver with its baseband nodes brought
+out, for the kick testbenches. benches/rx_probed.spice wires the same receiver from the parts
+of nic and tia, with Tian probes between them and ammeters in the bias lines. Its wiring
+must be kept equal to npath_rx_nodes.
+
+## Design notes
+
+The plan was followed except where simulation or the second review of the plan said
+otherwise.
+
+- The TIA feedback and the node capacitors were rebalanced before sizing, because the plan's
+  values (C_F 12 pF, f_u 50 MHz, C_sh 230 pF, Cs 68 pF) give only about 36 degrees of
+  differential phase margin with the NIC's negative conductance on the node. We use
+  C_F = 24 pF, f_u = 25 MHz, C_sh = 130 pF and Cs = 38 pF, which give about 66 degrees in an
+  LTI model with an ideal OTA and 81.7 degrees in the loops testbench at tt.
+- The NIC pair carries about 1.1 mA per device and gives 17.6 mS, not 23 mS. A short-channel
+  PMOS does not reach 23 mS at that current, and the extra current does not fit the power
+  row. R_n is therefore about 72 Ohm instead of 58 Ohm. The LTI model gives nearly the same
+  rejection, because at 40 MHz the rejection comes mostly from C_sh and the TIA.
+- The NIC CM loop steers the sinks through a diode-connected NMOS, so the CM amplifier adds a
+  current to a fixed share instead of driving the sink gates directly. Its loop gain is low
+  at DC (about 2), because R_F to the TIA output is the only DC load on the node, and the
+  node CM sits 0 to 16 mV above VBB over the corners.
+- Half of each bias current is constant-gm, half comes from a V_GS/R loop. A purely
+  constant-gm current varied from 0.67 to 1.22 of its tt value over the corners, which does
+  not fit the 25% window. The TIA's f_u therefore tracks 1/(R C) only in part.
+- VBB and VOCM come from a flat current on rsil into a V_GS plus I*R stack and an rppd
+  divider, with VOCM buffered at 2.75 VBB. They depend on the kit pairing slow MOS with high
+  resistors, as its corners do.
+- The receiver testbenches settle for 150 ns, not 250 ns. The tones are fitted together with a
+  quadratic in time, so the remaining slow settling of the baseband does not leak into the
+  5 MHz bin. Figures from windows starting between 100 and 300 ns agree within 0.1 dB
+  (doc/failures/settling_leak.md).
+- Every run uses reltol = 1e-3 with Gear integration. On the tt netlist it moved gain,
+  rejection and S11 of rx_1g by less than 0.03 dB against reltol = 1e-4 and halved the time
+  points (doc/failures/cpu_time.md).
+- The noise testbench is a baseband equivalent. ngspice has no periodic noise analysis, so
+  each baseband node is fed from the source as the mixer translates it (R_s over
+  gamma = 2/pi^2, through a held-on switch of the mixer's size), and the 0.91 dB that
+  harmonic folding of the source noise adds in a four-phase mixer (pi^2/8) is added to the
+  .noise figure. It is an estimate and says so.
+- The loops testbench finds each held state of the divider by ngspice's transient operating
+  point, because gmin stepping leaves the latches at their metastable midpoint
+  (doc/failures/divider_metastable_op.md). It fails unless exactly one LO phase is high in
+  each state.
+
+## Testbenches
+
+| Bench | Deck | Kind | Prints |
+| --- | --- | --- | --- |
+| rx_1g | benches/rx_1g.sp | transient, LO 1.0 GHz, tones at +5 and +40 MHz (-40 dBm each) | gain_db, rejection_db, s11_db, irr_db, power_mw, node_gain_db, node_rejection_db |
+| rx_300m | benches/rx_300m.sp | transient, LO 0.3 GHz, tone at +5 MHz | gain_db, s11_db, node_gain_db |
+| desense | benches/desense.sp | two transients, without and with a -8 dBm blocker at +40 MHz | gain_db, gain_blocked_db, gain_drop_db |
+| loops | benches/loops.sp (from tools/make_loops_deck.py) | AC by Tian's method, clock held, all four divider states | pm_tia_dm_deg, pm_tia_cm_deg, pm_nic_cm_deg |
+| nic_stopped | benches/nic_stopped.sp | transient, clock held, differential kick | decay_db, offset_i_mv, offset_q_mv |
+| nic_running | benches/nic_running.sp | transient, LO 1.0 GHz, differential kick | decay_db |
+| bias_startup | benches/bias_startup.sp | transient, supply ramp from 0 V in 10 us, 20 us past it | settle_us |
+| noise | benches/noise.sp | .noise, switches held on | nf_db (estimate), nf_lti_db |
+
+The benches feed the receiver from a 50 Ohm port, clock it at twice the LO through 50 Ohm
+with 30 ps edges, and load every TIA output with the ADC model (100 Ohm rppd in series with
+1 pF cap_cmim). Tones fall on whole periods of a 200 ns window. The figures are computed by
+the meas package (Python on numpy), which the decks call as post scripts.
+
+The kick benches step 0.5 pF kit capacitors at the four baseband nodes by 1 V, with opposite
+signs on the two sides of each pair. The early window starts 5 ns after the step. With the LO
+running, the last LO period before the kick is repeated over the whole record and
+subtracted, so ringing that does not decay is not cancelled against a copy of itself.
+
+## Sign-off and tests
+
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice 45
+with the IHP SG13G2 kit under PDK_ROOT. signoff runs every bench at the four corners of the
+specification (tt, ss_hot, ss_cold, ff_cold), with 8 fixed-seed mismatch samples at tt on
+nic_stopped and bias_startup, plants the fault in tests/faults/, and holds each figure to the
+locked limits in signoff/npath_rx.limits.toml. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+| --- | --- |
+| `make figures` | prints the main figures of the receiver at tt (rx_1g and rx_300m) |
+| `make check` | runs the tests (pytest on the meas package), then `signoff run signoff/npath_rx.toml` |
+
+`make check` is the test command that .ci/run calls. `make bench-times` prints the CPU time
+of every simulation of the last run.
+
+CI_TIMING
+
+## Planted fault
+
+| Fault | Patch | Must fail |
+| --- | --- | --- |
+| VOCM feedback divider legs swapped in bias | tests/faults/vocm_divider_swapped.patch | bias_startup (VOCM leaves its window) |
+
+## References
+
+- S. Krishnamurthy, Interference-Resilient CMOS Receiver Front-Ends for Next Generation
+  Radios, doctoral dissertation, UC Berkeley, 2020, Chapter 3 (N-path filters with 40 dB/decade
+  RF selectivity) and Appendix A (impedance matching with translational feedback).
+- J. Musayev and A. Liscidini, Quantized Analog RX Front-End for SAW-Less Applications,
+  Section II (system architecture).
