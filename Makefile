@@ -7,7 +7,7 @@ CONFIG = signoff/npath_rx.toml
 all: check
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 test: deps
 	$(PYTHON) -m pytest -q tests

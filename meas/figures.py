@@ -69,11 +69,12 @@ def rx(args):
 
 
 def desense(args):
-    offset = float(args.offsets.split(",")[0])
+    # every tone of the record goes into the fit, or the drift terms pick up the blocker
+    offsets = [float(x) for x in args.offsets.split(",")]
     gains = []
     for name in (args.record, args.blocked):
-        _, found = receiver_phasors(record(name), [offset], args.start, args.stop)
-        gains.append(gain_db(found[offset][0], args.emf))
+        _, found = receiver_phasors(record(name), offsets, args.start, args.stop)
+        gains.append(gain_db(found[offsets[0]][0], args.emf))
     emit("gain_db", gains[0])
     emit("gain_blocked_db", gains[1])
     emit("gain_drop_db", gains[0] - gains[1])

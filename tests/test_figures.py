@@ -64,10 +64,11 @@ def test_reader_refuses_wrong_column_count():
 
 
 def test_desense_drop(tmp_path, monkeypatch, capsys):
+    # the blocker sits 32 dB above the wanted tone at the output, as in the receiver
     write_rx(tmp_path / "clean.txt", gain5=10.0, gain40=0.0, gamma=0.2)
-    write_rx(tmp_path / "blocked.txt", gain5=10.0 * 10 ** (-0.7 / 20), gain40=0.0, gamma=0.2)
+    write_rx(tmp_path / "blocked.txt", gain5=10.0 * 10 ** (-0.7 / 20), gain40=400.0, gamma=0.2)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["desense", "--offsets", "5e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"]) == 0
+    assert main(["desense", "--offsets", "5e6,40e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_drop_db"]) == pytest.approx(0.7, abs=0.01)
 
@@ -76,7 +77,7 @@ def test_desense_gain_rise_reads_negative(tmp_path, monkeypatch, capsys):
     write_rx(tmp_path / "clean.txt", gain5=10.0, gain40=0.0, gamma=0.2)
     write_rx(tmp_path / "blocked.txt", gain5=12.0, gain40=0.0, gamma=0.2)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    main(["desense", "--offsets", "5e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"])
+    main(["desense", "--offsets", "5e6,40e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_drop_db"]) == pytest.approx(-1.58, abs=0.01)
 
@@ -120,3 +121,58 @@ def test_noise_shares_refuse_an_unknown_device(tmp_path):
     path.write_text("onoise_total = 1e-5\nonoise_total_n.xmystery.nsg13_lv_nmos = 1e-5\n")
     with pytest.raises(MeasError):
         noise_shares(str(path))
+
+
+def write_probe_runs(folder, stem, dc, pole, extra):
+    """Probe records of a loop with a known return ratio, as the loops deck writes them."""
+    frequency = np.logspace(3, 9, 1201)
+    gain = dc / (1 + 1j * frequency / pole) / (1 + 1j * frequency / extra)
+    # a unilateral loop broken at a high-impedance input: the forward side at 1 V gives the
+    # return side at -T, and a current into the return side hardly passes the probe
+    v_forward = np.ones_like(gain)
+    v_return = -gain
+    through = np.full_like(gain, 1e-9)
+    for suffix, columns in (("v", (v_return, v_forward, np.zeros_like(gain))),
+                            ("i", (np.zeros_like(gain), np.zeros_like(gain), through))):
+        data = np.column_stack([x for value in columns for x in (frequency, value.real, value.imag)])
+        np.savetxt(folder / f"{stem}_{suffix}.txt", data)
+    margin = 180 + np.degrees(np.angle(gain[np.argmax(np.abs(gain) < 1)]))
+    return margin
+
+
+def write_phases(folder, states, vdd=1.2):
+    levels = []
+    for state in range(states):
+        levels += [vdd if phase == state else 0.0 for phase in range(4)]
+    np.savetxt(folder / "phases.txt", np.column_stack([x for level in levels for x in (0.0, level)]))
+
+
+@pytest.mark.parametrize("order", [(1e7, 3e6), (3e6, 1e7)])
+def test_loops_report_the_smallest_margin_in_either_order(tmp_path, monkeypatch, capsys, order):
+    write_phases(tmp_path, 2)
+    expected = {}
+    for loop in ("tia_dm", "tia_cm", "nic_cm"):
+        margins = []
+        for state, extra in enumerate(order):
+            for side in ("i", "q"):
+                margins.append(write_probe_runs(tmp_path, f"{loop}_{side}_s{state}", 1000, 1e4, extra))
+        expected[loop] = min(margins)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["loops", "--states", "2", "--vdd", "1.2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for loop, margin in expected.items():
+        assert float(printed[f"pm_{loop}_deg"]) == pytest.approx(margin, abs=1.0)
+    assert float(printed["pm_tia_dm_deg"]) < 45
+
+
+def test_loops_fail_when_no_phase_is_held(tmp_path, monkeypatch):
+    write_phases(tmp_path, 2)
+    data = np.loadtxt(tmp_path / "phases.txt")
+    data[1::2] = 0.6  # every LO at mid-rail, as with metastable latches
+    np.savetxt(tmp_path / "phases.txt", data.reshape(1, -1))
+    for loop in ("tia_dm", "tia_cm", "nic_cm"):
+        for state in range(2):
+            for side in ("i", "q"):
+                write_probe_runs(tmp_path, f"{loop}_{side}_s{state}", 1000, 1e4, 1e7)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["loops", "--states", "2", "--vdd", "1.2"]) == 1
