@@ -15,8 +15,8 @@ XADC4 qoutn 0 adc_load
 
 * KICK
 * One 30 ps step through 0.5 pF per node, opposite on the two sides of each pair
-VKP kickp 0 pwl(0 0 300n 0 300.03n 1)
-VKN kickn 0 pwl(0 0 300n 0 300.03n -1)
+VKP kickp 0 pwl(0 0 150n 0 150.03n 1)
+VKN kickn 0 pwl(0 0 150n 0 150.03n -1)
 XKIP kickp bbip cap_cmim w=18.2u l=18.2u
 XKIN kickn bbin cap_cmim w=18.2u l=18.2u
 XKQP kickp bbqp cap_cmim w=18.2u l=18.2u
@@ -27,7 +27,7 @@ XKQN kickn bbqn cap_cmim w=18.2u l=18.2u
 .control
 set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
-tran 100p 710n 0 1n
+tran 100p 560n 0 1n
 wrdata kick.txt v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 rusage totalcputime
 .endc
