@@ -26,7 +26,7 @@ XADC4 qoutn 0 adc_load
 .control
 set num_threads=1
 save v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch v(xrx.bbi_p) v(xrx.bbi_n)
-tran 5p 350n 0 10p
+tran 5p 350n 0 30p
 wrdata rx.txt v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
 wrdata nodes.txt v(xrx.bbi_p) v(xrx.bbi_n)
 rusage totalcputime

@@ -112,6 +112,11 @@ def startup(args):
         nominal[name] = args.current
         window[name] = 0.25
     emit("settle_us", 1e6 * settle_time(t, outputs, supply, args.vdd, nominal, window))
+    # final values, so that mismatch shows even when every sample settles in time
+    emit("vbb_v", outputs["vbb"][-1])
+    emit("vocm_v", outputs["vocm"][-1])
+    for name in names[3:]:
+        emit(f"{name}_ua", 1e6 * outputs[name][-1])
 
 
 def held_phases(path, states, vdd):

@@ -25,7 +25,8 @@ def main(folder):
         seconds = sum(float(value) for value in found)
         total += seconds
         print(f"{name:50s} {seconds:8.1f} s")
-    print(f"{"all runs, one thread each":50s} {total / 60:8.1f} min")
+    label = "all runs, one thread each"
+    print(f"{label:50s} {total / 60:8.1f} min")
     return 1 if missing else 0
 
 
