@@ -5,7 +5,7 @@
 XTD VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
 
 * CROSS-COUPLED PAIR
-* 400 um at 1.2 mA gives about 18 mS and keeps the sources low for the tails
+* 400 um gives about 17.6 mS at 1.1 mA and keeps the sources low for the tails
 XM1 P N S1 S1 sg13_lv_pmos w=400u l=0.13u ng=80
 XM2 N P S2 S2 sg13_lv_pmos w=400u l=0.13u ng=80
 
@@ -27,7 +27,7 @@ XT1 S1 VBP VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 XT2 S2 VBP VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
 
 * SINKS
-* Twenty times the SG diode, sized for V_DS = 0.2 V at 1.34 mA
+* Twenty times the SG diode, wide enough to stay saturated at V_DS = 0.2 V and 1.25 mA
 XK1 P SG VSS VSS sg13_lv_nmos w=400u l=0.5u ng=80
 XK2 N SG VSS VSS sg13_lv_nmos w=400u l=0.5u ng=80
 XKD SG SG VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
@@ -43,7 +43,8 @@ XTF SG VBP VDD VDD sg13_lv_pmos w=3.3u l=0.5u
 XTA CS VBP VDD VDD sg13_lv_pmos w=8u l=0.5u
 
 * PAIR
-* The node side is split in two so that its gates average P and N
+* The node side is split in two so that its gates average P and N. A node CM above VBB
+* moves tail current to the SG side, which raises the sinks.
 * Wide for weak inversion, about 1.2 mS per side
 XAP DUMP P CS CS sg13_lv_pmos w=10u l=0.5u ng=2
 XAN DUMP N CS CS sg13_lv_pmos w=10u l=0.5u ng=2

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by reading it against the requ
 and working each case through with numbers. A second review of the fixed plan found four more
 cases. The tables give each failing case in short, its severity, the fix or the reason for
 none, and the run that now covers it. "Met" and "missed" name the last whole sign-off run
-(REVIEW_RUN), on the schematic with estimated wire loads. No finding is covered by an
+(the sign-off run of commit 1b3520e), on the schematic with estimated wire loads. No finding is covered by an
 extracted layout yet, because the core is not drawn.
 
 First review
@@ -27,14 +27,14 @@ First review
      - Integrator-type Miller TIA, whose input is a conductance in parallel with an
        inductance. 160 um switches at VBB = 0.20 V. C_ac's bottom plate is a 0.47 pF wire load
        at RFIN, and every node has its estimated wire load.
-     - Rows s11_1g and s11_300m from rx_1g and rx_300m at every corner. REVIEW_1
+     - Rows s11_1g and s11_300m from rx_1g and rx_300m at every corner. Met: -9.13 dB worst at 1 GHz (ss_hot), -11.70 dB worst at 0.3 GHz.
    * - 2
      - 40 ps LO edges into 0.7 pF of gates cost 9 to 11 mW, and the on-window that slower
        edges leave was in no budget.
      - high
      - Fan-out-4 tapered drivers into 0.4 pF, no edge target. Gain, S11 and image rejection
        come from transients with the real lo_gen.
-     - Row power at tt, rows gain_1g, gain_300m, function and function_tt. REVIEW_2
+     - Row power at tt, rows gain_1g, gain_300m, function and function_tt. Met: 13.47 mW at tt, gain 15.94 dB worst, image rejection 37.5 dB worst.
    * - 3
      - A start-up check that takes final values from the same run passes a reference that
        never starts.
@@ -43,50 +43,50 @@ First review
        (VBB and VOCM within 10%, currents within 25%) or drifts by more than 1% over the last
        5 us. The bench ramps the whole receiver's supply in 10 us and runs 20 us past it.
      - Rows bias_startup and bias_startup_mismatch. The planted fault (VOCM divider legs
-       swapped) must fail bias_startup. REVIEW_3
+       swapped) must fail bias_startup. Met: 0.45 us worst, and the fault is caught at every corner.
    * - 4
      - No bench breaks the NIC common-mode loop, which crosses over between 0.1 and 1 MHz.
      - high
      - The loops bench breaks it between the CM amplifier and the sink diode by Tian's method,
        with every other loop closed, in all four held states of the divider.
-     - Row nic_pm_cm at every corner. REVIEW_4
+     - Row nic_pm_cm at every corner. Met: 111.2 degrees worst (ff_cold).
    * - 5
      - The -8 dBm blocker leaves 19 to 25 mV on each node, and an undegenerated TIA pair loses
        up to 1.5 dB of g_m.
      - medium
-     - The TIA input pair is degenerated with 1.5 kOhm of rppd and keeps 0.99 of its g_m at
-       +-50 mV (block testbench, every corner).
-     - Row desense at every corner. REVIEW_5
+     - The TIA input pair is degenerated with 1.5 kOhm of rppd. It kept 0.99 of its g_m at
+       +-50 mV in a block testbench at the four corners during design (not committed).
+     - Row desense at every corner. Met: 0.21 dB worst (ss_cold).
    * - 6
      - At ss_cold a CMFB pair comparing at 0.55 V has no headroom.
      - medium
      - The output CM and VOCM pass through identical rppd dividers to 0.275 V. The CMFB tail
        keeps 0.276 V at ss_cold.
-     - Row tia_pm_cm at ss_cold, rows gain_1g, gain_300m and desense at ss_cold. REVIEW_6
+     - Row tia_pm_cm at ss_cold, rows gain_1g, gain_300m and desense at ss_cold. Met: 82.1 degrees at ss_cold, gain 16.91 dB there.
    * - 7
      - The difference of NIC tail and sink currents flows through R_F, and no mismatch run
        looked at the TIA output offset.
      - medium
      - R_F is 2.5 kOhm. nic_stopped prints both TIA output offsets.
-     - Rows offset_i_mismatch and offset_q_mismatch (8 samples, mean +- 3 sigma). REVIEW_7
+     - Rows offset_i_mismatch and offset_q_mismatch (8 samples, mean +- 3 sigma). Met: -74.7 to 78.5 mV (I), -74.2 to 78.4 mV (Q).
    * - 8
      - The NIC's zero lies at 14 to 28 MHz, so it adds little of the 40 MHz rejection.
      - medium
      - The rejection budget splits node and TIA. The NIC's share is measured by a variant of
        rx_1g whose netlist leaves out Cs (tools/nic_share.py), never by a switch in the
        product.
-     - Row rejection at every corner, and the error budget in the README. REVIEW_8
+     - Row rejection at every corner, and the error budget in the README. Met: 22.36 dB worst (ff_cold). At tt the NIC takes 1.29 dB of rejection away and adds 3.16 dB to S11, so the plan's limitation stands.
    * - 9
      - The benches as planned needed 222 to 266 CPU-min against 240.
      - medium
      - Faults aimed at short benches, one nic_running transient, the model bench split in
        two. The receiver benches settle for 150 ns and run at reltol = 1e-3.
-     - The CI log prints each simulation's CPU time. REVIEW_9
+     - The CI log prints each simulation's CPU time. Met: 26.6 min of wall time on 8 cores for the whole run with mismatch samples and the fault.
    * - 10
      - The NIC tails and sinks put their noise on the baseband node in band.
      - low
      - Printed as an estimate from .noise.
-     - Stretch row noise_figure. REVIEW_10
+     - Stretch row noise_figure. Missed, as expected: 20.1 to 20.4 dB against a 9 dB stretch row. The TIA input stage carries 88% of the output noise at tt.
    * - 11
      - A model whose only nonlinearity is TIA output compression overstates the out-of-band
        IIP3.
@@ -114,14 +114,14 @@ Second review
      - The last LO period before the kick is repeated over the whole record and subtracted.
        A synthetic undamped 5 MHz ring with 1 GHz ripple reads 0 dB
        (tests/test_kick.py).
-     - Row nic_lo_running. REVIEW_S1
+     - Row nic_lo_running. Met: 35.2 dB worst (ss_hot).
    * - 2
      - The early window holds the kick's own pulse, so an undamped mode reads as decayed.
      - high
      - The kick is a single step through 0.5 pF, and the early window starts 5 ns after it in
        both NIC benches. A synthetic 20 mV spike followed by a steady 0.7 mV ring reads under
        1 dB (tests/test_kick.py).
-     - Rows nic_lo_stopped, nic_lo_stopped_mismatch and nic_lo_running. REVIEW_S2
+     - Rows nic_lo_stopped, nic_lo_stopped_mismatch and nic_lo_running. Met: 33.2 dB worst with the clock held (ss_hot), 44.6 dB worst over the mismatch samples.
    * - 3
      - No receiver bench reads the extracted core, so gain, rejection, S11 and desense can
        pass on the schematic alone.
@@ -135,4 +135,4 @@ Second review
      - high
      - Rebalanced before sizing: C_F 24 pF, f_u 25 MHz, C_sh 130 pF, Cs 38 pF (66 degrees in
        the LTI model with an ideal OTA).
-     - Row tia_pm_dm at every corner. REVIEW_S4
+     - Row tia_pm_dm at every corner. Met: 78.0 degrees worst (ss_cold).

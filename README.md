@@ -28,11 +28,73 @@ RFIN --C_ac--+-----------------+   +--v------------------------------- npath_cor
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one whole sign-off run (`make check`, which runs
+`signoff run signoff/npath_rx.toml`) on the netlists of commit 1b3520e, on the schematic with
+estimated wire loads. None is from an extracted layout or from the model, which do not exist
+yet. The mismatch rows use 8 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 18.26 | 15.94 | 16.91 | 19.82 | met |
+| Gain, LO 0.3 GHz (dB) | >= 10 | 18.57 | 16.61 | 17.72 | 20.15 | met |
+| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.52 | 24.59 | 25.12 | 22.36 | met |
+| S11, LO 1.0 GHz (dB) | <= -8 | -11.87 | -9.13 | -9.48 | -12.72 | met |
+| S11, LO 0.3 GHz (dB) | <= -8 | -13.70 | -11.70 | -12.83 | -13.21 | met |
+| Gain drop with a -8 dBm blocker (dB) | <= 1 | -0.06 | 0.11 | 0.21 | -0.04 | met |
+| TIA differential phase margin (deg) | >= 55 | 81.8 | 82.5 | 78.0 | 81.8 | met |
+| TIA common-mode phase margin (deg) | >= 55 | 81.3 | 82.4 | 82.1 | 79.5 | met |
+| NIC common-mode phase margin (deg) | >= 55 | 116.9 | 151.8 | 119.6 | 111.2 | met |
+| Power, 2 GHz clock (mW) | <= 20 | 13.47 | | | | met |
+| Image rejection (dB) | >= 25 | 51.9 | 40.4 | 37.5 | 38.6 | met |
+| Kick decay, clock held (dB) | >= 20 | 45.3 | 33.2 | 38.0 | 56.9 | met |
+| Kick decay, LO running (dB) | >= 20 | 38.8 | 35.2 | 36.3 | 43.2 | met |
+| Kick decay, clock held, mismatch (dB) | >= 20 | 44.6 to 45.5 | | | | met |
+| I output offset, mean +- 3 sigma (mV) | within +-200 | -74.7 to 78.5 | | | | met |
+| Q output offset, mean +- 3 sigma (mV) | within +-200 | -74.2 to 78.4 | | | | met |
+| Bias start-up (us) | <= 10 | 0 | 0 | 0.45 | 0 | met |
+| Bias start-up, mismatch (us) | <= 10 | 0 in all 8 | | | | met |
+| Model against transistors (dB) | <= 1 | | | | | pending, no model yet |
+| Noise figure, estimate (dB) | stretch <= 9 | 20.2 | 20.4 | 20.2 | 20.1 | missed (stretch) |
+| Out-of-band IIP3 (dBm) | stretch >= 15 | | | | | no model yet |
+
+A start-up time of 0 means that every bias output was within 5% of its final value before
+the supply reached 90% of vdd. The run's last signoff line was SIGNOFF OPEN: every failed
+item is in signoff/pending.
 
 ## Error budget
 
-ERROR_BUDGET
+All figures in this section are from the schematic at tt. Gain, rejection and the noise split
+come from the rx_1g and noise runs of the sign-off run above, whose post scripts also read the
+differential I nodes (node_gain_db, node_rejection_db) and integrate each device's output
+noise from 4 to 6 MHz. The NIC share comes from `make nic-share` at tt, which runs rx_1g
+again with Cs left out of a copy of nic_core, so that the NIC keeps its bias and its CM loop
+but synthesizes no negative RC.
+
+| Quantity | Source to node | NIC share of it | TIA, node to output | Receiver |
+| --- | --- | --- | --- | --- |
+| Gain at LO + 5 MHz, dB | 4.02 | +0.70 | 14.24 | 18.26 |
+| Rejection of LO + 40 MHz, dB | 10.28 | -1.29 | 13.24 | 23.52 |
+| S11 at LO + 5 MHz, dB | | -3.16 | | -11.87 |
+
+| Block | Share of output noise power, tt |
+| --- | --- |
+| tia (input pair, its loads and degeneration) | 88.0% |
+| nic (tails and sinks) | 10.9% |
+| source (R_s over gamma) | 1.0% |
+| held-on switches, mixer, bias, ADC load | under 0.1% |
+
+The noise figure estimate is 20.2 dB at tt (LTI part 19.3 dB plus 0.91 dB of harmonic
+folding). The TIA dominates because its input pair is degenerated for linearity and carries
+only 40 uA per side, so its input-referred noise is several times that of the 247 Ohm source
+equivalent. The stretch row (9 dB) is far off, and a quieter TIA input stage is the first
+step towards it.
+
+The NIC adds 0.70 dB of gain and improves S11 by 3.16 dB, but it takes
+1.29 dB of rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 29 MHz, so at
+40 MHz it is already a negative resistance that raises the node impedance. Moving the zero
+past 40 MHz needs about 200 mS in the pair, which does not fit the power row. The 40 MHz
+rejection therefore comes from the shunt capacitors and the TIA, as the plan's review
+expected.
 
 ## Blocks
 
@@ -59,26 +121,29 @@ otherwise.
 - The TIA feedback and the node capacitors were rebalanced before sizing, because the plan's
   values (C_F 12 pF, f_u 50 MHz, C_sh 230 pF, Cs 68 pF) give only about 36 degrees of
   differential phase margin with the NIC's negative conductance on the node. We use
-  C_F = 24 pF, f_u = 25 MHz, C_sh = 130 pF and Cs = 38 pF, which give about 66 degrees in an
-  LTI model with an ideal OTA and 81.7 degrees in the loops testbench at tt.
-- The NIC pair carries about 1.1 mA per device and gives 17.6 mS, not 23 mS. A short-channel
+  C_F = 24 pF, f_u = 25 MHz, C_sh = 130 pF and Cs = 38 pF, for which the second review
+  worked out about 66 degrees with an ideal OTA. The loops testbench reads 81.7 degrees at tt.
+- The NIC pair carries about 1.1 mA per device and gives 17.6 mS, not 23 mS (operating point
+  of a scratch testbench at tt during design, not committed). A short-channel
   PMOS does not reach 23 mS at that current, and the extra current does not fit the power
-  row. R_n is therefore about 72 Ohm instead of 58 Ohm. The LTI model gives nearly the same
-  rejection, because at 40 MHz the rejection comes mostly from C_sh and the TIA.
+  row. R_n is therefore about 72 Ohm instead of 58 Ohm. The rejection row is still met at
+  every corner, because at 40 MHz the rejection comes mostly from C_sh and the TIA.
 - The NIC CM loop steers the sinks through a diode-connected NMOS, so the CM amplifier adds a
   current to a fixed share instead of driving the sink gates directly. Its loop gain is low
-  at DC (about 2), because R_F to the TIA output is the only DC load on the node, and the
-  node CM sits 0 to 16 mV above VBB over the corners.
+  at DC (about 2 in the loops testbench at tt), because R_F to the TIA output is the only DC
+  load on the node. In a scratch testbench during design the node CM sat between 1 mV below
+  and 16 mV above VBB over the four corners.
 - Half of each bias current is constant-gm, half comes from a V_GS/R loop. A purely
-  constant-gm current varied from 0.67 to 1.22 of its tt value over the corners, which does
-  not fit the 25% window. The TIA's f_u therefore tracks 1/(R C) only in part.
+  constant-gm current varied from 0.67 to 1.22 of its tt value over the corners in the bias
+  block testbench during design, which does not fit the 25% window. The TIA's f_u therefore
+  tracks 1/(R C) only in part.
 - VBB and VOCM come from a flat current on rsil into a V_GS plus I*R stack and an rppd
   divider, with VOCM buffered at 2.75 VBB. They depend on the kit pairing slow MOS with high
   resistors, as its corners do.
 - The receiver testbenches settle for 150 ns, not 250 ns. The tones are fitted together with a
   quadratic in time, so the remaining slow settling of the baseband does not leak into the
-  5 MHz bin. Figures from windows starting between 100 and 300 ns agree within 0.1 dB
-  (doc/failures/settling_leak.md).
+  5 MHz bin. Gain and rejection from windows starting between 100 and 300 ns agree within
+  0.1 dB on the tt record (doc/failures/settling_leak.md).
 - Every run uses reltol = 1e-3 with Gear integration. On the tt netlist it moved gain,
   rejection and S11 of rx_1g by less than 0.03 dB against reltol = 1e-4 and halved the time
   points (doc/failures/cpu_time.md).
@@ -102,8 +167,8 @@ otherwise.
 | loops | benches/loops.sp (from tools/make_loops_deck.py) | AC by Tian's method, clock held, all four divider states | pm_tia_dm_deg, pm_tia_cm_deg, pm_nic_cm_deg |
 | nic_stopped | benches/nic_stopped.sp | transient, clock held, differential kick | decay_db, offset_i_mv, offset_q_mv |
 | nic_running | benches/nic_running.sp | transient, LO 1.0 GHz, differential kick | decay_db |
-| bias_startup | benches/bias_startup.sp | transient, supply ramp from 0 V in 10 us, 20 us past it | settle_us |
-| noise | benches/noise.sp | .noise, switches held on | nf_db (estimate), nf_lti_db |
+| bias_startup | benches/bias_startup.sp | transient, supply ramp from 0 V in 10 us, 20 us past it | settle_us, final VBB, VOCM and the four currents |
+| noise | benches/noise.sp | .noise, switches held on | nf_db (estimate), nf_lti_db, each block's share of the output noise |
 
 The benches feed the receiver from a 50 Ohm port, clock it at twice the LO through 50 Ohm
 with 30 ps edges, and load every TIA output with the ADC model (100 Ohm rppd in series with
@@ -132,10 +197,13 @@ Two commands do all the set-up on a fresh machine:
 | `make figures` | prints the main figures of the receiver at tt (rx_1g and rx_300m) |
 | `make check` | runs the tests (pytest on the meas package), then `signoff run signoff/npath_rx.toml` |
 
-`make check` is the test command that .ci/run calls. `make bench-times` prints the CPU time
-of every simulation of the last run.
+`make check` is the test command that .ci/run calls. `make bench-times` prints the time that
+every ngspice run of the last sign-off run reports.
 
-CI_TIMING
+The sign-off run above took 1596 s of wall time on 8 cores (26.6 min), and its 53 ngspice runs
+add up to 153 min of single-thread time as ngspice reports it. The longest single runs are
+desense at ff_cold (17.0 min, two transients), nic_running at ff_cold (11.7 min) and at tt
+(11.2 min), and rx_1g at ff_cold (8.4 min).
 
 ## Planted fault
 
