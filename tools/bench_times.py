@@ -9,7 +9,8 @@ PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 
 def main(folder):
     root = pathlib.Path(folder)
-    logs = sorted(root.rglob("run.log"))
+    # ngspice runs are the folders that hold a deck; other run.log files are signoff's own
+    logs = sorted(log for log in root.rglob("run.log") if (log.parent / "run.sp").is_file())
     if not logs:
         print(f"bench-times: no run.log under {root}", file=sys.stderr)
         return 1
