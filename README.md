@@ -200,7 +200,7 @@ Two commands do all the set-up on a fresh machine:
 `make check` is the test command that .ci/run calls. `make bench-times` prints the time that
 every ngspice run of the last sign-off run reports.
 
-The sign-off run above took 1596 s of wall time on 8 cores (26.6 min), and its 53 ngspice runs
+The sign-off run above took 1596 s of wall time on 8 cores (26.6 min), and its 52 ngspice runs
 add up to 153 min of single-thread time as ngspice reports it. The longest single runs are
 desense at ff_cold (17.0 min, two transients), nic_running at ff_cold (11.7 min) and at tt
 (11.2 min), and rx_1g at ff_cold (8.4 min).
