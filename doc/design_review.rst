@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by reading it against the requ
 and working each case through with numbers. A second review of the fixed plan found four more
 cases. The tables give each failing case in short, its severity, the fix or the reason for
 none, and the run that now covers it. "Met" and "missed" name the last whole sign-off run
-(the sign-off run of commit 1b3520e), on the schematic with estimated wire loads. No finding is covered by an
+(the sign-off run of commit 845d162), on the schematic with estimated wire loads. No finding is covered by an
 extracted layout yet, because the core is not drawn.
 
 First review
@@ -81,7 +81,7 @@ First review
      - medium
      - Faults aimed at short benches, one nic_running transient, the model bench split in
        two. The receiver benches settle for 150 ns and run at reltol = 1e-3.
-     - The CI log prints each simulation's CPU time. Met: 26.6 min of wall time on 8 cores for the whole run with mismatch samples and the fault.
+     - The CI log prints each simulation's CPU time. Met: 26.0 min of wall time on 8 cores for the whole run with mismatch samples and the fault.
    * - 10
      - The NIC tails and sinks put their noise on the baseband node in band.
      - low

@@ -29,7 +29,7 @@ RFIN --C_ac--+-----------------+   +--v------------------------------- npath_cor
 ## Results
 
 Every figure below is from one whole sign-off run (`make check`, which runs
-`signoff run signoff/npath_rx.toml`) on the netlists of commit 1b3520e, on the schematic with
+`signoff run signoff/npath_rx.toml`) on commit 845d162, on the schematic with
 estimated wire loads. None is from an extracted layout or from the model, which do not exist
 yet. The mismatch rows use 8 fixed-seed samples at tt.
 
@@ -200,10 +200,10 @@ Two commands do all the set-up on a fresh machine:
 `make check` is the test command that .ci/run calls. `make bench-times` prints the time that
 every ngspice run of the last sign-off run reports.
 
-The sign-off run above took 1596 s of wall time on 8 cores (26.6 min), and its 52 ngspice runs
-add up to 153 min of single-thread time as ngspice reports it. The longest single runs are
-desense at ff_cold (17.0 min, two transients), nic_running at ff_cold (11.7 min) and at tt
-(11.2 min), and rx_1g at ff_cold (8.4 min).
+The sign-off run above took 1560 s of wall time on 8 cores (26.0 min), and its 52 ngspice runs
+add up to 150.5 min of single-thread time as ngspice reports it. The longest single runs are
+desense at ff_cold (15.2 min, two transients), nic_running at ff_cold (10.8 min) and at tt
+(9.7 min), and rx_1g at ff_cold (9.4 min).
 
 ## Planted fault
 
