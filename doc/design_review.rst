@@ -81,7 +81,7 @@ First review
      - medium
      - Faults aimed at short benches, one nic_running transient, the model bench split in
        two. The receiver benches settle for 150 ns and run at reltol = 1e-3.
-     - The CI log prints the time that each ngspice run reports. Met: 26.0 min of wall time on 8 cores for the whole run with mismatch samples and the fault.
+     - The CI log prints the time that each ngspice run reports. Met, with little margin: 26.0 min of wall time on 8 cores for the whole run with mismatch samples and the fault, and 29.5 min for a second run of the same netlists.
    * - 10
      - The NIC tails and sinks put their noise on the baseband node in band.
      - low

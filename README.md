@@ -203,7 +203,9 @@ every ngspice run of the last sign-off run reports.
 The sign-off run above took 1560 s of wall time on 8 cores (26.0 min), and its 52 ngspice runs
 add up to 150.5 min of single-thread time as ngspice reports it. The longest single runs are
 desense at ff_cold (15.2 min, two transients), nic_running at ff_cold (10.8 min) and at tt
-(9.7 min), and rx_1g at ff_cold (9.4 min).
+(9.7 min), and rx_1g at ff_cold (9.4 min). A second whole run of the same netlists, on commit
+0edc2e3, took 1767 s (29.5 min) and 164.6 single-thread minutes with the same figures, so the
+margin to 30 minutes on 8 cores is small.
 
 ## Planted fault
 
