@@ -1,4 +1,4 @@
-* loops: TIA differential, TIA common-mode and NIC common-mode loop gains by Tian's method, clock held
+* loops: TIA differential, TIA common-mode, NIC common-mode and VOCM buffer loop gains by Tian's method, clock held
 * Written by tools/make_loops_deck.py; edit that script, not this file.
 .include $ROOT/benches/rx_probed.spice
 .include $ROOT/benches/adc_load.spice
@@ -310,6 +310,48 @@ let ret3 = v(xr3.sgaq)
 let fwd3 = v(xr3.sgq)
 let cur3 = -i(v.xr3.vpnq)
 wrdata nic_cm_q_s3_i.txt ret3 fwd3 cur3
+destroy all
+alterparam sel=7
+alterparam inj=1
+reset
+ac dec 20 1k 2g
+let ret0 = v(xr0.vfb)
+let fwd0 = v(xr0.vsense)
+let cur0 = -i(v.xr0.vpv)
+wrdata vocm_s0_v.txt ret0 fwd0 cur0
+let ret1 = v(xr1.vfb)
+let fwd1 = v(xr1.vsense)
+let cur1 = -i(v.xr1.vpv)
+wrdata vocm_s1_v.txt ret1 fwd1 cur1
+let ret2 = v(xr2.vfb)
+let fwd2 = v(xr2.vsense)
+let cur2 = -i(v.xr2.vpv)
+wrdata vocm_s2_v.txt ret2 fwd2 cur2
+let ret3 = v(xr3.vfb)
+let fwd3 = v(xr3.vsense)
+let cur3 = -i(v.xr3.vpv)
+wrdata vocm_s3_v.txt ret3 fwd3 cur3
+destroy all
+alterparam sel=7
+alterparam inj=2
+reset
+ac dec 20 1k 2g
+let ret0 = v(xr0.vfb)
+let fwd0 = v(xr0.vsense)
+let cur0 = -i(v.xr0.vpv)
+wrdata vocm_s0_i.txt ret0 fwd0 cur0
+let ret1 = v(xr1.vfb)
+let fwd1 = v(xr1.vsense)
+let cur1 = -i(v.xr1.vpv)
+wrdata vocm_s1_i.txt ret1 fwd1 cur1
+let ret2 = v(xr2.vfb)
+let fwd2 = v(xr2.vsense)
+let cur2 = -i(v.xr2.vpv)
+wrdata vocm_s2_i.txt ret2 fwd2 cur2
+let ret3 = v(xr3.vfb)
+let fwd3 = v(xr3.vsense)
+let cur3 = -i(v.xr3.vpv)
+wrdata vocm_s3_i.txt ret3 fwd3 cur3
 destroy all
 rusage totalcputime
 .endc

@@ -10,7 +10,13 @@
 XCAC RF RFIN cap_cmim w=74.5u l=74.5u m=12
 XMIX RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS mixer
 XLO CLK2X LO0 LO90 LO180 LO270 VDD VSS lo_gen
-XBIAS VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM bias
+
+* BIAS
+* The VOCM probe sits between the buffer's divider tap and its input pair
+XBREF VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB PMOS_B bias_ref
+XBBUF VDD VSS VBB PMOS_B VOCM VFB VSENSE vocm_buffer
+VPV VSENSE VFB dc 0 ac {(sel==7)*(inj==1)}
+IPV 0 VFB dc 0 ac {(sel==7)*(inj==2)}
 
 * NIC, I PAIR
 XNCI BBI_P BBI_N SGI RNI VDD VSS nic_core

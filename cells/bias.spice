@@ -1,4 +1,9 @@
 .subckt bias VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM
+XREF VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB PMOS_B bias_ref
+XBUF VDD VSS VBB PMOS_B VOCM FEEDBACK FEEDBACK vocm_buffer
+.ends
+
+.subckt bias_ref VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB PMOS_B
 
 * CONSTANT-GM CORE ON RPPD
 * The cascode diode stacked on the unit device sets the drain of the 8x device to
@@ -64,11 +69,14 @@ XMD diode diode VSS VSS sg13_lv_nmos w=2u l=2u                    ; VGS part, ne
 XR1 reference VBB VSS rppd w=1u l=381u                            ; divider top, 99 kOhm
 XR2 VBB VSS VSS rppd w=1u l=219u                                  ; divider bottom, 0.365 of the reference
 XCB VBB VSS cap_cmim w=20u l=20u                                  ; 0.6 pF against gate kickback
+.ends
 
-* VOCM BUFFER
+* The divider tap and the pair's input are separate ports so that the loops testbench
+* can break the loop between them
+.subckt vocm_buffer VDD VSS VBB PMOS_B VOCM FEEDBACK SENSE
 XMT tail pmos_b VDD VDD sg13_lv_pmos w=10u l=4u                   ; 6 uA tail from core B
 XMI1 stage_one VBB tail VDD sg13_lv_pmos w=20u l=1u ng=2          ; PMOS pair, inputs near 0.2 V
-XMI2 mirror feedback tail VDD sg13_lv_pmos w=20u l=1u ng=2        ; matches XMI1
+XMI2 mirror SENSE tail VDD sg13_lv_pmos w=20u l=1u ng=2           ; matches XMI1
 XML1 mirror mirror VSS VSS sg13_lv_nmos w=5u l=2u                 ; mirror load
 XML2 stage_one mirror VSS VSS sg13_lv_nmos w=5u l=2u              ; matches XML1
 XMO VOCM stage_one VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1         ; output sink, low VGS to fit stage one swing

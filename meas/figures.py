@@ -136,11 +136,13 @@ def held_phases(path, states, vdd):
 def loops(args):
     held_phases(record("phases.txt"), args.states, args.vdd)
     margins = {}
-    for loop in args.loops.split(","):
+    paired = [(loop, ("i_", "q_")) for loop in args.loops.split(",") if loop]
+    shared = [(loop, ("",)) for loop in args.shared_loops.split(",") if loop]
+    for loop, sides in paired + shared:
         worst_margin = None
         for state in range(args.states):
-            for side in ("i", "q"):
-                stem = f"{loop}_{side}_s{state}"
+            for side in sides:
+                stem = f"{loop}_{side}s{state}"
                 by_voltage = read_complex(record(f"{stem}_v.txt"), ["ret", "fwd", "cur"])
                 by_current = read_complex(record(f"{stem}_i.txt"), ["ret", "fwd", "cur"])
                 frequency = by_voltage["ret"][0]
@@ -262,7 +264,8 @@ def main(argv=None):
     p.set_defaults(run=startup)
 
     p = sub.add_parser("loops")
-    p.add_argument("--loops", default="tia_dm,tia_cm,nic_cm")
+    p.add_argument("--loops", default="tia_dm,tia_cm,nic_cm", help="loops with an I and a Q instance")
+    p.add_argument("--shared-loops", default="vocm", help="loops with one instance for both I and Q")
     p.add_argument("--states", type=int, default=4)
     p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     p.set_defaults(run=loops)

@@ -157,12 +157,27 @@ def test_loops_report_the_smallest_margin_in_either_order(tmp_path, monkeypatch,
             for side in ("i", "q"):
                 margins.append(write_probe_runs(tmp_path, f"{loop}_{side}_s{state}", 1000, 1e4, extra))
         expected[loop] = min(margins)
+    # the VOCM buffer is one loop shared by I and Q
+    expected["vocm"] = min(write_probe_runs(tmp_path, f"vocm_s{state}", 300, 3e4, extra)
+                           for state, extra in enumerate(reversed(order)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["loops", "--states", "2", "--vdd", "1.2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     for loop, margin in expected.items():
         assert float(printed[f"pm_{loop}_deg"]) == pytest.approx(margin, abs=1.0)
     assert float(printed["pm_tia_dm_deg"]) < 45
+    assert expected["vocm"] != pytest.approx(expected["tia_dm"], abs=1.0)
+
+
+def test_loops_fail_without_the_vocm_records(tmp_path, monkeypatch):
+    write_phases(tmp_path, 2)
+    for loop in ("tia_dm", "tia_cm", "nic_cm"):
+        for state in range(2):
+            for side in ("i", "q"):
+                write_probe_runs(tmp_path, f"{loop}_{side}_s{state}", 1000, 1e4, 1e7)
+    write_probe_runs(tmp_path, "vocm_s0", 1000, 1e4, 1e7)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["loops", "--states", "2", "--vdd", "1.2"]) == 1
 
 
 def test_loops_fail_when_no_phase_is_held(tmp_path, monkeypatch):

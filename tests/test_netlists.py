@@ -14,8 +14,8 @@ def subckt_lines(path, name):
 def test_probed_receiver_keeps_the_product_wiring():
     product = subckt_lines("cells/npath_rx.spice", "npath_rx_nodes")
     probed = subckt_lines("benches/rx_probed.spice", "rx_probed")
-    shared = [line for line in product if line[0].upper() in ("XCAC", "XLO", "XBIAS") or line[0].startswith("Cw_")]
-    assert len(shared) == 17
+    shared = [line for line in product if line[0].upper() in ("XCAC", "XLO") or line[0].startswith("Cw_")]
+    assert len(shared) == 16
     for line in shared:
         assert line in probed, f"{' '.join(line)} differs in rx_probed"
 
@@ -25,3 +25,15 @@ def test_probed_receiver_uses_the_mixer_and_core_wiring():
     probed = subckt_lines("benches/rx_probed.spice", "rx_probed")
     mixer = next(line for line in core if line[0] == "XMIX")
     assert mixer in probed
+
+
+def test_probed_receiver_wires_the_bias_as_the_product_does():
+    product = {line[0]: line for line in subckt_lines("cells/npath_rx.spice", "npath_rx_nodes")}
+    bias = {line[0]: line for line in subckt_lines("cells/bias.spice", "bias")}
+    probed = {line[0]: line for line in subckt_lines("benches/rx_probed.spice", "rx_probed")}
+    assert product["XBIAS"][1:-1] == bias[".subckt"][2:]
+    assert probed["XBREF"][1:] == bias["XREF"][1:]
+    # the buffer's divider tap and input are joined in the product and split by the probe
+    assert bias["XBUF"][6] == bias["XBUF"][7]
+    assert probed["XBBUF"][1:6] + probed["XBBUF"][8:] == bias["XBUF"][1:6] + bias["XBUF"][8:]
+    assert probed["VPV"][1:3] == [probed["XBBUF"][7], probed["XBBUF"][6]]

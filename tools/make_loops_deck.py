@@ -17,10 +17,11 @@ PROBES = [
     (4, "tia_cm_q", "(v(X.otqp)+v(X.otqn))/2", "(v(qoutpN)+v(qoutnN))/2", "-(i(v.X.vpdqp)+i(v.X.vpdqn))/2"),
     (5, "nic_cm_i", "v(X.sgai)", "v(X.sgi)", "-i(v.X.vpni)"),
     (6, "nic_cm_q", "v(X.sgaq)", "v(X.sgq)", "-i(v.X.vpnq)"),
+    (7, "vocm", "v(X.vfb)", "v(X.vsense)", "-i(v.X.vpv)"),
 ]
 
 HEADER = """\
-* loops: TIA differential, TIA common-mode and NIC common-mode loop gains by Tian's method, clock held
+* loops: TIA differential, TIA common-mode, NIC common-mode and VOCM buffer loop gains by Tian's method, clock held
 * Written by tools/make_loops_deck.py; edit that script, not this file.
 .include $ROOT/benches/rx_probed.spice
 .include $ROOT/benches/adc_load.spice
