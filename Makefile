@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps test check figures nic-share bench-times clean
 
@@ -12,9 +13,9 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off run, every bench at every corner with its mismatch samples
+# The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
 check: test
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Main figures of the receiver at tt, from the schematic
 figures: deps
