@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
 
-.PHONY: all deps test check figures nic-share bench-times clean
+.PHONY: all deps test check figures nic-share bench-times crossed-corners rx-mismatch divider-start clean
 
 all: check
 
@@ -26,6 +26,18 @@ nic-share:
 
 bench-times:
 	$(PYTHON) tools/bench_times.py build/signoff/npath_rx
+
+# Runs outside CI, three ngspice runs at a time
+SWEEP_JOBS ?= 3
+
+crossed-corners: deps
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossed.toml
+
+rx-mismatch: deps
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/rx_mismatch.toml
+
+divider-start: deps
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/divider_start.toml
 
 clean:
 	rm -rf build

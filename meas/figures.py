@@ -9,9 +9,10 @@ import numpy as np
 from meas import MeasError
 from meas.kick import decay_db, periodic_residue, worst
 from meas.loop import loop_gain, phase_margin
+from meas.phases import running_start
 from meas.startup import settle_time
 from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db
-from meas.waves import read_complex, read_wrdata
+from meas.waves import read_complex, read_wrdata, window
 
 RX_VECTORS = ["rfin", "ioutp", "ioutn", "qoutp", "qoutn", "idd"]
 DRIFT = 2
@@ -61,6 +62,12 @@ def rx(args):
         emit("node_gain_db", gain_db(node_tones[0], args.emf))
         if len(offsets) > 1:
             emit("node_rejection_db", db(node_tones[0] / node_tones[1]))
+    if args.offsets_out:
+        # the window holds whole periods of every tone, so its mean is the offset
+        for name, (positive, negative) in (("offset_i_mv", ("ioutp", "ioutn")), ("offset_q_mv", ("qoutp", "qoutn"))):
+            t, y = waves[positive]
+            grid, samples = window(t, y - waves[negative][1], args.start, args.stop, 1e-12)
+            emit(name, 1e3 * np.mean(samples))
     if args.power:
         t, current = waves["idd"]
         inside = (t >= args.start) & (t <= args.stop)
@@ -117,6 +124,18 @@ def startup(args):
     emit("vocm_v", outputs["vocm"][-1])
     for name in names[3:]:
         emit(f"{name}_ua", 1e6 * outputs[name][-1])
+
+
+def divider(args):
+    names = ["vdd", "lo0", "lo90", "lo180", "lo270"]
+    waves = read_wrdata(record(args.record), names)
+    t, supply = waves["vdd"]
+    phases = [waves[name][1] for name in names[1:]]
+    periods, crossing = running_start(t, phases, supply, args.vdd, args.period)
+    emit("start_periods", periods)
+    # a divider that never runs has no crossing, and start_periods already fails it
+    if np.isfinite(crossing):
+        emit("crossing_v", crossing)
 
 
 def held_phases(path, states, vdd):
@@ -234,6 +253,7 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     p.add_argument("--irr", action="store_true")
     p.add_argument("--power", action="store_true")
+    p.add_argument("--offsets-out", action="store_true", help="mean differential I and Q outputs over the window")
     p.add_argument("--nodes", default="", help="record of the I baseband nodes, for the error budget")
     p.set_defaults(run=rx)
 
@@ -260,6 +280,12 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     p.add_argument("--current", type=float, required=True)
     p.set_defaults(run=startup)
+
+    p = sub.add_parser("divider")
+    p.add_argument("--record", default="phases.txt")
+    p.add_argument("--period", type=float, required=True, help="LO period")
+    p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    p.set_defaults(run=divider)
 
     p = sub.add_parser("loops")
     p.add_argument("--loops", default="tia_dm,tia_cm,nic_cm")

@@ -12,12 +12,12 @@ EMF = 6.325e-3
 LO = 1e9
 
 
-def write_rx(path, gain5, gain40, gamma, q_sign=1.0, idd=-10e-3):
+def write_rx(path, gain5, gain40, gamma, q_sign=1.0, idd=-10e-3, offset_i=0.0, offset_q=0.0):
     """An rx record with known answers: tones at LO + 5 MHz and LO + 40 MHz."""
     t = np.arange(0.0, 500e-9 + 1e-12, 5e-12)
     available = EMF / 2
-    i_diff = available * (gain5 * np.cos(2 * np.pi * 5e6 * t) + gain40 * np.cos(2 * np.pi * 40e6 * t))
-    q_diff = q_sign * available * gain5 * np.cos(2 * np.pi * 5e6 * t + np.pi / 2)
+    i_diff = available * (gain5 * np.cos(2 * np.pi * 5e6 * t) + gain40 * np.cos(2 * np.pi * 40e6 * t)) + offset_i
+    q_diff = q_sign * available * gain5 * np.cos(2 * np.pi * 5e6 * t + np.pi / 2) + offset_q
     rf = 0.5 * (1 + gamma) * EMF * np.sin(2 * np.pi * (LO + 5e6) * t)
     columns = [rf, 0.55 + i_diff / 2, 0.55 - i_diff / 2, 0.55 + q_diff / 2, 0.55 - q_diff / 2, np.full_like(t, idd)]
     data = np.column_stack([x for column in columns for x in (t, column)])
@@ -41,6 +41,15 @@ def test_rx_figures(tmp_path, monkeypatch, capsys):
     assert figures["s11_db"] == pytest.approx(20 * np.log10(0.2), abs=0.05)
     assert figures["irr_db"] > 60
     assert figures["power_mw"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_rx_output_offsets(tmp_path, monkeypatch, capsys):
+    write_rx(tmp_path / "rx.txt", gain5=10.0, gain40=0.5, gamma=0.2, offset_i=0.012, offset_q=-0.007)
+    code, figures = run_rx(tmp_path, monkeypatch, capsys, ["--offsets-out"])
+    assert code == 0
+    assert figures["offset_i_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["offset_q_mv"] == pytest.approx(-7.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_rx_swapped_quadrature_fails_image_rejection(tmp_path, monkeypatch, capsys):
