@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
+from meas.figures import main
 from meas.phases import running_start
 
 VDD = 1.2
@@ -87,3 +88,32 @@ def test_missing_phase_fails():
     t, phases, supply = record()
     with pytest.raises(MeasError):
         running_start(t, phases[:3], supply, VDD, PERIOD)
+
+
+def run_divider(tmp_path, monkeypatch, capsys, **kwargs):
+    t, phases, supply = record(**kwargs)
+    columns = [supply, *phases]
+    np.savetxt(tmp_path / "phases.txt", np.column_stack([x for column in columns for x in (t, column)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = main(["divider", "--period", str(PERIOD), "--vdd", str(VDD)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {name: float(value) for name, value in printed.items()}
+
+
+def test_divider_figures(tmp_path, monkeypatch, capsys):
+    code, figures = run_divider(tmp_path, monkeypatch, capsys, width=0.2, edge=0.04)
+    assert code == 0
+    assert figures["start_periods"] == 0.0
+    assert figures["crossing_v"] < 0.05
+
+
+def test_divider_that_never_runs_prints_no_crossing(tmp_path, monkeypatch, capsys):
+    code, figures = run_divider(tmp_path, monkeypatch, capsys, start=2 * STOP)
+    assert code == 0
+    assert figures["start_periods"] > 50
+    assert "crossing_v" not in figures
+
+
+def test_divider_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["divider", "--period", str(PERIOD), "--vdd", str(VDD)]) == 1

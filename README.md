@@ -197,7 +197,9 @@ Two commands do all the set-up on a fresh machine:
 | `make figures` | prints the main figures of the receiver at tt (rx_1g and rx_300m) |
 | `make check` | runs the tests (pytest on the meas package), then `signoff run signoff/npath_rx.toml` |
 
-`make check` is the test command that .ci/run calls. `make bench-times` prints the time that
+`make check` is the test command that .ci/run calls. `make crossed-corners`, `make rx-mismatch`
+and `make divider-start` run the crossed corners, rx_1g under mismatch and the divider's
+start from power-up outside CI, and doc/corners.md records their figures. `make bench-times` prints the time that
 every ngspice run of the last sign-off run reports.
 
 The sign-off run above took 1560 s of wall time on 8 cores (26.0 min), and its 52 ngspice runs

@@ -1,0 +1,163 @@
+# Corners and mismatch outside sign-off
+
+The sign-off run holds the receiver to the locked rows at tt and at the kit's paired corners
+(ss_hot, ss_cold, ff_cold), with 8 fixed-seed mismatch samples on nic_stopped and
+bias_startup. The specification's ranges of 1.08 to 1.32 V and -40 to 125 C also allow the
+crossings of those corners, the image rejection depends on matching in the clock path, and
+every bench starts the divider from a defined state. We ran these three cases as make
+targets outside CI, because together they take longer than the 30 minutes CI aims at.
+
+Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45.
+None is from an extracted layout or from the model.
+
+## Crossed corners
+
+`make crossed-corners` runs `signoff run -j 3 sweeps/crossed.toml`. It runs each block's
+shortest testbench at five corners against rows equal to the locked limits of the figures
+that these testbenches print. The run used the cells, testbenches and post scripts of commit
+dc83b4e, with a 10-minute time-out on loops.
+
+| Corner | MOS | Resistors and capacitors | Supply (V) | Temperature (C) |
+| --- | --- | --- | --- | --- |
+| ff_hot_low | ff | typical | 1.08 | 125 |
+| ss_cold_low_bcs | ss | bcs | 1.08 | -40 |
+| ff_cold_high_wcs | ff | wcs | 1.32 | -40 |
+| sf | sf | typical | 1.2 | 27 |
+| fs | fs | typical | 1.2 | 27 |
+
+| Figure | Limit | ff_hot_low | ss_cold_low_bcs | ff_cold_high_wcs | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 16.73 | 19.25 | 17.58 | 18.25 | 18.32 |
+| Rejection, 40 over 5 MHz (dB) | >= 18 | 22.94 | 24.48 | 23.29 | 23.61 | 23.48 |
+| S11, LO 1.0 GHz (dB) | <= -8 | -11.36 | -11.49 | -10.48 | -11.95 | -11.93 |
+| Image rejection (dB) | >= 25 | 44.4 | 36.5 | 46.6 | 54.3 | 43.3 |
+| TIA differential phase margin (deg) | >= 55 | 91.0 (a) | 72.5 (b) | 83.4 | 82.3 | 81.2 |
+| TIA common-mode phase margin (deg) | >= 55 | 81.3 (a) | 79.3 (b) | 82.1 | 81.4 | 81.1 |
+| NIC common-mode phase margin (deg) | >= 55 | none, loop gain 0.85 | 127.3 (b) | 111.5 | 119.7 | 116.4 |
+| Kick decay, clock held (dB) | >= 20 | 38.9 | 52.5 | 36.5 | 45.2 | 45.3 |
+| Bias start-up (us) | <= 10 | 0 | 30, missed | 0 | 0 | 0 |
+| Power, 2 GHz clock (mW) | | 11.57 | 11.46 | 14.08 | 13.86 | 13.10 |
+| VBB, final (V) | 0.18 to 0.22 | 0.1820 | 0.2266 | 0.1800 | 0.2074 | 0.1929 |
+| VOCM, final (V) | 0.495 to 0.605 | 0.5002 | 0.6247 | 0.4962 | 0.5715 | 0.5313 |
+| NIC and TIA bias currents (uA) | 15 to 25 | 18.9, 19.3 | 21.4, 22.1 | 17.1, 17.5 | 21.0, 21.5 | 19.3, 19.8 |
+
+(a) The loops post script stopped on the NIC CM loop at ff_hot_low, so it printed no TIA
+margin either. These two were read from the same records with
+`python3 -m meas.figures loops --loops tia_dm,tia_cm`, with SIGNOFF_DIR set to the run folder
+and SIGNOFF_VDD=1.08.
+
+(b) In the whole run the loops testbench at ss_cold_low_bcs reached its 10-minute time-out on
+a loaded machine. Its figures are from `signoff sim sweeps/crossed.toml loops --corner
+ss_cold_low_bcs` with the time-out at 30 minutes, which took 474 s of CPU.
+
+The receiver does its job at every crossed corner. Gain, rejection, S11 and the image
+rejection hold with margin, and the lowest image rejection (36.5 dB at ss_cold_low_bcs) is
+close to the locked ss_cold figure of 37.5 dB. The run's verdict was SIGNOFF FAIL. The three
+loops rows had no value at ff_hot_low (below) and at ss_cold_low_bcs (the time-out), and the
+bias start-up row missed at ss_cold_low_bcs. Two cases stay open.
+
+- NIC CM phase margin at ff_hot_low. The CM loop gain is 0.85 at DC, so the loop has no unity
+  crossing and the post script can give no margin. The sinks sit at the edge of triode at
+  125 C with the node at 0.164 V. The fix belongs in nic (doc/failures/nic_cm_gain_hot.md).
+- Bias start-up at ss_cold_low_bcs. VBB and VOCM settle 13% high, outside their 10% design
+  windows, so settle_us reads the whole 30 us run. The VBB reference cancels the MOS corner
+  against the resistor corner, and on a crossed corner the two add
+  (doc/failures/vbb_crossed_corner.md). No change was made to bias.
+
+VBB at ff_cold_high_wcs (0.1800 V) and VOCM at ff_cold_high_wcs and ff_hot_low (0.4962 and
+0.5002 V) also lie within a few millivolts of the lower edges of their windows.
+
+## Image rejection under mismatch
+
+`make rx-mismatch` runs `signoff run -j 3 sweeps/rx_mismatch.toml`, which simulates rx_1g at
+tt with the 8 fixed seeds (1 to 8) of the locked mismatch rows. The run was `signoff run -j 2
+sweeps/rx_mismatch.toml` on commit dc83b4e, and its verdict was SIGNOFF PASS. rx_1g printed
+no output offsets, so its post script takes `--offsets-out` in this configuration. It prints
+the mean of the differential I and Q outputs over the 200 ns window, which holds whole
+periods of both tones, so these are DC offsets with the LO running.
+
+| Figure | Row | Min | Max | Mean | Sigma |
+| --- | --- | --- | --- | --- | --- |
+| Image rejection (dB) | >= 25 | 37.46 | 53.66 | 43.63 | 6.83 |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 18.12 | 18.29 | 18.19 | 0.05 |
+| Rejection, 40 over 5 MHz (dB) | | 23.43 | 23.59 | 23.53 | 0.05 |
+| S11, LO 1.0 GHz (dB) | | -12.20 | -11.60 | -11.90 | 0.21 |
+| I output offset, LO running (mV) | | -83.4 | 27.1 | -9.3 | 36.6 |
+| Q output offset, LO running (mV) | | -67.8 | 93.1 | -0.5 | 48.7 |
+| Power (mW) | | 13.25 | 13.63 | 13.43 | 0.12 |
+
+| Seed | Image rejection (dB) | Gain (dB) | I offset (mV) | Q offset (mV) |
+| --- | --- | --- | --- | --- |
+| 1 | 42.03 | 18.19 | -35.1 | 26.4 |
+| 2 | 39.26 | 18.17 | -83.4 | -9.7 |
+| 3 | 37.46 | 18.22 | 12.5 | -34.1 |
+| 4 | 38.03 | 18.29 | -6.6 | -67.8 |
+| 5 | 52.31 | 18.18 | 15.0 | -33.5 |
+| 6 | 48.59 | 18.17 | 17.2 | 5.3 |
+| 7 | 53.66 | 18.21 | -21.2 | 16.1 |
+| 8 | 37.71 | 18.12 | 27.1 | 93.1 |
+
+Every sample keeps at least 12 dB of margin on the image rejection, so the clock path of
+lo_gen was not changed. The spread (37.5 to 53.7 dB against 51.9 dB without mismatch) shows
+that device mismatch moves the image rejection by more than the systematic error that the
+duty trim leaves at tt. The mean plus and minus three sigma of the offsets with the LO
+running is -119 to 100 mV on I and -147 to 146 mV on Q. That is wider than the clock-held
+figures of the sign-off run (about -75 to 79 mV), but within the +-200 mV that the
+specification sets for the clock-held offsets.
+
+## Divider start from power-up
+
+The question is whether the divider, whose two latches are symmetric, leaves its metastable
+point and runs in order when the supply rises from 0 V with the clock running and no initial
+state. The divider sees only its supply and the clock, and its load is the four switch gates
+of the mixer, so benches/divider_start.sp holds lo_gen and the mixer alone.
+
+- lo_gen is fed from a 0 V to vdd ramp with the 2 GHz clock through 50 Ohm with 30 ps edges
+  from the start, and nothing sets I, IB, Q or QB.
+- The mixer's baseband nodes are held at a source that ramps to 0.2 V with the supply, in
+  place of VBB. RF is the mixer's own node with C_ac to a 50 Ohm port, and every LO net has
+  its 20 fF wire load.
+- The ramp takes 1 us instead of bias_startup's 10 us, followed by 100 ns at vdd. It is still
+  slow against the latches (0.6 mV per clock period at 1.2 V), and it gives a symmetric state
+  ten times fewer clock periods at each supply level to break away, so it is the harder case
+  for the start. The whole receiver is not simulated.
+
+`meas/phases.py` reads the four phases. start_periods is the number of LO periods from the
+supply reaching 99% of vdd until every phase rises in turn a quarter period after the one
+before it, stays high for 0.15 to 0.35 of a period, and never exceeds vdd/2 together with
+another phase, up to the end of the record. It is 0 when that already holds before the
+supply settles, and the whole record past the settling when it never holds for 20 periods up
+to the end. crossing_v is the highest level that two phases reach together once both the
+supply has settled and the phases run. The row allows 5 periods.
+
+`make divider-start` runs `signoff run -j 3 sweeps/divider_start.toml`, at ss_cold and at tt
+with mismatch. signoff takes mismatch rows with at least two samples, so seeds 1 and 2 were
+run. The figures below are from `make divider-start SWEEP_JOBS=2` on commit 1f74a49.
+
+| Run | start_periods | crossing_v (V) | CPU (s) |
+| --- | --- | --- | --- |
+| ss_cold, no mismatch | 0 | 0.233 | 384 |
+| tt, seed 1 | 0 | 0.336 | 437 |
+| tt, seed 2 | 0 | 0.439 | 466 |
+| ss_cold, no mismatch, 3 us ramp | 0 | 0.234 | 1058 |
+
+The phases come up in order and without overlap before the supply settles in every run, so
+the divider got no start circuit. At ss_cold the divider ran irregularly while the supply was
+low. At 0.86 V only LO0 and LO180 pulsed, and at 0.92 V no phase reached half the supply.
+From 1.00 V
+on the four phases met every condition, 66 LO periods before the supply settled. The last
+line of the table checks the reduction with a three times slower ramp
+(`signoff sim -j 1 --samples 0 sweeps/divider_start.toml divider_start --corner ss_cold
+--at ramp=3e-6`). There the phases also ran from 1.00 V on, 197 periods before the supply
+settled, so the start is set by the supply level and not by the ramp rate. At tt with seeds 1
+and 2 they ran from 0.94 and 0.95 V on.
+
+Without mismatch the testbench is exactly symmetric under the exchange of I with IB and Q
+with QB, so the symmetric state is left only through the numerical error of the simulation.
+The ss_cold runs therefore show that ngspice does not hold the divider at its metastable
+point, not how a chip leaves it. With mismatch the phases ran at a lower supply.
+
+With seed 2 the crossing of LO90 and LO180 reaches 0.44 V, against 0.34 V at tt without
+mismatch (doc/failures/phase_overlap.md) and 0.34 V with seed 1. The rising edges of that
+seed are 245 and 256 ps apart in turn, which is about 2 degrees of I/Q phase error, and
+rx_1g reads 39.3 dB of image rejection with the same seed.
