@@ -66,7 +66,7 @@ def rx(args):
         # the window holds whole periods of every tone, so its mean is the offset
         for name, (positive, negative) in (("offset_i_mv", ("ioutp", "ioutn")), ("offset_q_mv", ("qoutp", "qoutn"))):
             t, y = waves[positive]
-            grid, samples = window(t, y - waves[negative][1], args.start, args.stop, 1e-12)
+            _, samples = window(t, y - waves[negative][1], args.start, args.stop, 1e-12)
             emit(name, 1e3 * np.mean(samples))
     if args.power:
         t, current = waves["idd"]

@@ -14,8 +14,10 @@ None is from an extracted layout or from the model.
 
 `make crossed-corners` runs `signoff run -j 3 sweeps/crossed.toml`. It runs each block's
 shortest testbench at five corners against rows equal to the locked limits of the figures
-that these testbenches print. The run used the cells, testbenches and post scripts of commit
-dc83b4e, with a 10-minute time-out on loops.
+that these testbenches print. The figures below are from `make crossed-corners` on commit
+16bd78f. A first run on the same cells, testbenches and post scripts (commit dc83b4e) gave the
+same figures, except that loops at ss_cold_low_bcs reached its 10-minute time-out on a loaded
+machine. The time-out is now 30 minutes, and loops at ss_cold_low_bcs took 635 s of CPU.
 
 | Corner | MOS | Resistors and capacitors | Supply (V) | Temperature (C) |
 | --- | --- | --- | --- | --- |
@@ -31,9 +33,9 @@ dc83b4e, with a 10-minute time-out on loops.
 | Rejection, 40 over 5 MHz (dB) | >= 18 | 22.94 | 24.48 | 23.29 | 23.61 | 23.48 |
 | S11, LO 1.0 GHz (dB) | <= -8 | -11.36 | -11.49 | -10.48 | -11.95 | -11.93 |
 | Image rejection (dB) | >= 25 | 44.4 | 36.5 | 46.6 | 54.3 | 43.3 |
-| TIA differential phase margin (deg) | >= 55 | 91.0 (a) | 72.5 (b) | 83.4 | 82.3 | 81.2 |
-| TIA common-mode phase margin (deg) | >= 55 | 81.3 (a) | 79.3 (b) | 82.1 | 81.4 | 81.1 |
-| NIC common-mode phase margin (deg) | >= 55 | none, loop gain 0.85 | 127.3 (b) | 111.5 | 119.7 | 116.4 |
+| TIA differential phase margin (deg) | >= 55 | 91.0 (a) | 72.5 | 83.4 | 82.3 | 81.2 |
+| TIA common-mode phase margin (deg) | >= 55 | 81.3 (a) | 79.3 | 82.1 | 81.4 | 81.1 |
+| NIC common-mode phase margin (deg) | >= 55 | none, loop gain 0.85 | 127.3 | 111.5 | 119.7 | 116.4 |
 | Kick decay, clock held (dB) | >= 20 | 38.9 | 52.5 | 36.5 | 45.2 | 45.3 |
 | Bias start-up (us) | <= 10 | 0 | 30, missed | 0 | 0 | 0 |
 | Power, 2 GHz clock (mW) | | 11.57 | 11.46 | 14.08 | 13.86 | 13.10 |
@@ -42,19 +44,15 @@ dc83b4e, with a 10-minute time-out on loops.
 | NIC and TIA bias currents (uA) | 15 to 25 | 18.9, 19.3 | 21.4, 22.1 | 17.1, 17.5 | 21.0, 21.5 | 19.3, 19.8 |
 
 (a) The loops post script stopped on the NIC CM loop at ff_hot_low, so it printed no TIA
-margin either. These two were read from the same records with
-`python3 -m meas.figures loops --loops tia_dm,tia_cm`, with SIGNOFF_DIR set to the run folder
-and SIGNOFF_VDD=1.08.
-
-(b) In the whole run the loops testbench at ss_cold_low_bcs reached its 10-minute time-out on
-a loaded machine. Its figures are from `signoff sim sweeps/crossed.toml loops --corner
-ss_cold_low_bcs` with the time-out at 30 minutes, which took 474 s of CPU.
+margin either, and signoff counts all three loops rows as having no value there. The two TIA
+margins were read from the same records with `python3 -m meas.figures loops --loops
+tia_dm,tia_cm`, with SIGNOFF_DIR set to the run folder and SIGNOFF_VDD=1.08.
 
 The receiver does its job at every crossed corner. Gain, rejection, S11 and the image
 rejection hold with margin, and the lowest image rejection (36.5 dB at ss_cold_low_bcs) is
 close to the locked ss_cold figure of 37.5 dB. The run's verdict was SIGNOFF FAIL. The three
-loops rows had no value at ff_hot_low (below) and at ss_cold_low_bcs (the time-out), and the
-bias start-up row missed at ss_cold_low_bcs. Two cases stay open.
+loops rows had no value at ff_hot_low, and the bias start-up row missed at ss_cold_low_bcs.
+Both cases stay open.
 
 - NIC CM phase margin at ff_hot_low. The CM loop gain is 0.85 at DC, so the loop has no unity
   crossing and the post script can give no margin. The sinks sit at the edge of triode at

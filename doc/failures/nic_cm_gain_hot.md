@@ -1,10 +1,10 @@
 # NIC common-mode loop gain below one at ff, 125 C and 1.08 V
 
-The loops testbench at the crossed corner of ff MOS, 1.08 V and 125 C stopped with "loop
-gain is below one at the lowest frequency". The NIC CM loop gain there is 0.85 at 1 kHz with
-0 degrees of phase and falls from there, so the loop has no unity crossing and no phase
-margin can be given. It is stable, but it removes only about half of a CM error. The DC loop
-gain at the other crossed corners was 1.8 to 2.3. With the clock held, the baseband nodes
+The loops testbench at the crossed corner of ff MOS, 1.08 V and 125 C (`make
+crossed-corners`, schematic) stopped with "loop gain is below one at the lowest frequency".
+The NIC CM loop gain there is 0.85 at 1 kHz with 0 degrees of phase and falls from there, so
+the loop has no unity crossing and no phase margin can be given. It is stable, but it removes only about half of a CM error. The DC loop
+gain at the other crossed corners was 1.5 to 2.3. With the clock held, the baseband nodes
 sat 17 mV below VBB at this corner (0.1645 V against 0.1820 V), and 7 to 13 mV above it at
 the other crossed corners.
 

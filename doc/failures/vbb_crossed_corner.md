@@ -1,21 +1,22 @@
 # VBB and VOCM 13% high at slow MOS with low resistors
 
 At the crossed corner of ss MOS with bcs resistors and capacitors, 1.08 V and -40 C, the
-bias_startup testbench read VBB = 0.227 V and VOCM = 0.625 V. Both lie outside their 10%
-design windows, so settle_us read the whole run (30 us) and the bias_startup row failed
-there. The receiver itself still met every rx_1g row at that corner.
+bias_startup testbench of `make crossed-corners` (schematic) read VBB = 0.227 V and
+VOCM = 0.625 V. Both lie outside their 10% design windows, so settle_us read the whole run
+(30 us) and the bias_startup row failed there. The receiver itself still met every rx_1g row
+at that corner.
 
-The reference is 0.365 (I_B R_V + V_GS) with I_B from the core on rsil and R_V on rppd. At
-27 C a slow MOS raises V_GS of XMD by 41 mV, and low resistors raise I_B, which raises V_GS
-by 25 mV and I_B R_V by 10 mV. The trim cancels the MOS shift against the
+The reference is 0.365 (I_B R_V + V_GS) with I_B from the core on rsil and R_V on rppd.
+Operating points of the bias block alone at tt and 27 C (scratch testbench, not committed)
+show that a slow MOS raises V_GS of XMD by 41 mV, and that low resistors raise I_B, which
+raises V_GS by 25 mV and I_B R_V by 10 mV. The trim cancels the MOS shift against the
 resistor shift at the kit's paired corners (ss with wcs, ff with bcs), so on a crossed corner
-the two add instead. ff MOS with wcs resistors sits at the other edge (VBB 0.1800 V, VOCM
+the two add instead. ff MOS with wcs resistors sits at the other edge (VBB 0.1800 V and VOCM
 0.496 V at 1.32 V and -40 C, just inside the windows).
 
-An operating-point sweep of the bias block alone (scratch testbench, not committed) over
-every MOS corner, both resistor corners, -40/27/125 C and both supply ends gave VBB from
-0.170 to 0.230 V. A wider or longer XMD, and a stack fed from the constant-gm core on rppd,
-each left the spread at 13% or more, because V_GS carries the MOS corner whatever its bias.
+The same scratch testbench over tt, ss and ff MOS, typical, bcs and wcs resistors and -40, 27
+and 125 C at 1.08 V gave VBB from 0.170 to 0.230 V. A wider or longer XMD, and a stack fed
+from the constant-gm core on rppd, each left a deviation of 13% or more at some corner.
 
 Open: VBB needs a reference in which a MOS threshold shift no longer enters with a weight
 of 0.365, or the design windows of VBB and VOCM need a review against what the mixer and
