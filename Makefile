@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps test check figures nic-share bench-times clean
+.PHONY: all deps test check figures nic-share bench-times crossed-corners rx-mismatch divider-start clean
 
 all: check
 
@@ -27,6 +27,18 @@ nic-share:
 
 bench-times:
 	$(PYTHON) tools/bench_times.py build/signoff/npath_rx
+
+# Runs outside CI, three ngspice runs at a time
+SWEEP_JOBS ?= 3
+
+crossed-corners: deps
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossed.toml
+
+rx-mismatch: deps
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/rx_mismatch.toml
+
+divider-start: deps
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/divider_start.toml
 
 clean:
 	rm -rf build
