@@ -1,0 +1,485 @@
+import os
+import klayout.db as db
+
+# SIZES (cells/mixer.spice, cells/nic.spice)
+SWITCH_W, SWITCH_L, SWITCH_NG = 160, 0.13, 32
+CSH_SIDE, CSH_UNITS = 73.5, 16
+PAIR_W, PAIR_L, PAIR_NG = 400, 0.13, 80
+PAIR_PARTS = 4
+CS_SIDE, CS_UNITS = 71, 5
+RZ_W, RZ_L, RZ_UNITS = 2, 1.6, 8
+TAIL_W, TAIL_NG = 120, 24
+SINK_W, SINK_NG = 400, 80
+SINK_DIODE_W, SINK_DIODE_NG = 20, 4
+REF_DIODE_W = 2
+FIXED_W = 3.3
+CM_TAIL_W = 8
+CM_SIDE_W, CM_SIDE_NG = 10, 2
+CM_REF_W, CM_REF_NG = 20, 4
+CM_DUMP_W = 2
+BIAS_L = 0.5
+
+OUT = os.environ.get("NPATH_GDS", "build/gds/npath_core.gds")
+
+# LAYERS
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = {"Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2)}
+VIAS = {  # size, space, enclosure below, enclosure above
+    "Via1": (0.19, 0.29, 0.05, 0.05), "Via2": (0.19, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.29, 0.05, 0.05), "Via4": (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.1, 0.42),
+}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+kit = db.Library.library_by_name("SG13_dev")
+layer = {name: layout.layer(*spec) for name, spec in L.items()}
+pin_layer = {name: layout.layer(*spec) for name, spec in PIN.items()}
+top = layout.create_cell("npath_core")
+
+
+def um(value):
+    return int(round(value * 200)) * 5
+
+
+def fmt(value):
+    return f"{round(value, 4):g}u"
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def vias(cell, name, x1, y1, x2, y2, inset=None):
+    size, space, enclosure, _ = VIAS[name]
+    inset_x, inset_y = inset or (enclosure, enclosure)
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    span_x = x2 - x1 - 2 * inset_x
+    span_y = y2 - y1 - 2 * inset_y
+    count_x = max(1, int((span_x + space) // (size + space)))
+    count_y = max(1, int((span_y + space) // (size + space)))
+    assert span_x >= size - 1e-6 and span_y >= size - 1e-6, (name, x1, y1, x2, y2)
+    start_x = (x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2
+    start_y = (y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            x = round((start_x + i * (size + space)) * 200) / 200
+            y = round((start_y + j * (size + space)) * 200) / 200
+            box(cell, name, x, y, x + size, y + size)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
+    assert cell is not None, name
+    return cell
+
+
+def place(parent, child, x, y, mirror_x=False, mirror_y=False):
+    if mirror_x and mirror_y:
+        trans = db.Trans(db.Trans.R180, um(x), um(y))
+    elif mirror_x:
+        trans = db.Trans(db.Trans.M90, um(x), um(y))
+    elif mirror_y:
+        trans = db.Trans(db.Trans.M0, um(x), um(y))
+    else:
+        trans = db.Trans(um(x), um(y))
+    parent.insert(db.CellInstArray(child.cell_index(), trans))
+    return trans
+
+
+def label(text, name, x1, y1, x2, y2):
+    top.shapes(pin_layer[name]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+    top.shapes(pin_layer[name]).insert(db.Text(text, um((x1 + x2) / 2), um((y1 + y2) / 2)))
+
+
+class Band:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1, self.x2, self.y2 = x1, y1, x2, y2
+
+    def moved(self, dx, dy, mirror_y=False, mirror_x=False):
+        ys = (-self.y2, -self.y1) if mirror_y else (self.y1, self.y2)
+        xs = (-self.x2, -self.x1) if mirror_x else (self.x1, self.x2)
+        return Band(xs[0] + dx, ys[0] + dy, xs[1] + dx, ys[1] + dy)
+
+
+# MOS WITH BANDS
+# Every device is one kit PCell with its own wiring: fingers to Metal2, sources and drains to
+# two Metal3 bands over the channel, gates to a poly, Metal1, Metal2 and Metal3 strip below it,
+# and a well or substrate tap above it, tied to the source band unless the bulk is apart.
+def mos(kind, w, l, ng, tap="source"):
+    name = f"{kind}_{w:g}_{l:g}_{ng}_{tap}"
+    if layout.has_cell(name):
+        return layout.cell(name), devices[name]
+    cell = layout.create_cell(name)
+    device = pcell(kind, w=fmt(w), l=fmt(l), ng=str(ng))
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    finger = w / ng
+    contacts = db.Region(device.begin_shapes_rec(layer["Cont"]))
+    columns = sorted({(b.bbox().left + b.bbox().right) / 2000 for b in contacts.each() if b.bbox().top <= um(finger)})
+    gates = sorted({(b.bbox().left, b.bbox().right) for b in db.Region(device.begin_shapes_rec(layer["GatPoly"])).each_merged()})
+    gates = [(a / 1000, b / 1000) for a, b in gates]
+    x_left, x_right = columns[0] - 0.145, columns[-1] + 0.145
+    mid = finger / 2
+
+    # fingers
+    for index, x in enumerate(columns):
+        box(cell, "Metal1", x - 0.145, 0, x + 0.145, finger)
+        box(cell, "Metal2", x - 0.145, 0, x + 0.145, finger)
+        vias(cell, "Via1", x - 0.145, 0.05, x + 0.145, finger - 0.05)
+        if index % 2 == 0:
+            vias(cell, "Via2", x - 0.145, mid + 0.15, x + 0.145, finger - 0.25)
+        else:
+            vias(cell, "Via2", x - 0.145, 0.25, x + 0.145, mid - 0.15)
+    box(cell, "Metal3", x_left, 0.25, x_right, mid - 0.15)
+
+    # gate strip
+    box(cell, "GatPoly", gates[0][0] - 0.1, -0.56, gates[-1][1] + 0.1, -0.18)
+    for a, b in gates:
+        c = (a + b) / 2
+        box(cell, "Cont", c - 0.08, -0.45, c + 0.08, -0.29)
+    strip_left, strip_right = min(x_left, gates[0][0] - 0.2), max(x_right, gates[-1][1] + 0.2)
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        box(cell, metal, strip_left, -0.515, strip_right, -0.225)
+    for a, b in gates[::2]:
+        c = (a + b) / 2
+        vias(cell, "Via1", c - 0.145, -0.515, c + 0.145, -0.225)
+        vias(cell, "Via2", c - 0.145, -0.515, c + 0.145, -0.225)
+    bands = {
+        "d": Band(x_left, 0.25, x_right, mid - 0.15),
+        "g": Band(strip_left, -0.515, strip_right, -0.225),
+    }
+
+    # tap
+    source_top = finger - 0.25
+    if tap != "none":
+        tap_length = x_right - x_left + 0.4
+        tap_cell = pcell("ntap1" if kind == "pmos" else "ptap1", w=fmt(tap_length), l="1u")
+        tap_y = finger + 1.2
+        cell.insert(db.CellInstArray(tap_cell.cell_index(), db.Trans(um(x_left - 0.2), um(tap_y))))
+        metal = db.Region(tap_cell.begin_shapes_rec(layer["Metal1"])).bbox()
+        m1 = (x_left - 0.2 + metal.left / 1000, tap_y + metal.bottom / 1000, x_left - 0.2 + metal.right / 1000, tap_y + metal.top / 1000)
+        box(cell, "Metal2", *m1)
+        vias(cell, "Via1", *m1)
+        vias(cell, "Via2", *m1)
+        if kind == "pmos":
+            box(cell, "NWell", x_left - 0.5, -0.31, x_right + 0.5, tap_y + 1.31)
+        if tap == "source":
+            source_top = m1[3]
+            box(cell, "Metal3", *m1)
+        else:
+            box(cell, "Metal3", m1[0], m1[1], m1[2], m1[3])
+            bands["b"] = Band(*m1)
+    box(cell, "Metal3", x_left, mid + 0.15, x_right, source_top)
+    bands["s"] = Band(x_left, mid + 0.15, x_right, source_top)
+    bands["width"] = x_right - x_left
+    devices[name] = bands
+    return cell, bands
+
+
+devices = {}
+
+
+class Placed:
+    """A device placed in a parent cell, with its bands in the parent's coordinates."""
+
+    def __init__(self, parent, kind, w, l, ng, x, y, tap="source", mirror_y=False):
+        cell, bands = mos(kind, w, l, ng, tap)
+        place(parent, cell, x, y, mirror_y=mirror_y)
+        self.bands = {k: v.moved(x, y, mirror_y) for k, v in bands.items() if k != "width"}
+        self.width = bands["width"]
+        self.x = x
+
+
+# VERTICALS AND TRUNKS
+class Router:
+    def __init__(self, cell, trunks):
+        self.cell = cell
+        self.trunks = trunks  # name -> (x1, y1, x2, y2) on Metal5
+        self.metal4 = []
+        for name, (x1, y1, x2, y2) in trunks.items():
+            box(cell, "Metal5", x1, y1, x2, y2)
+
+    def drop(self, band, net, x, width=0.8, to=None):
+        """Metal4 from a Metal3 band to a Metal5 trunk (or to a y), at x."""
+        x1, x2 = x - width / 2, x + width / 2
+        if x1 < band.x1 or x2 > band.x2:
+            box(self.cell, "Metal3", min(x1, band.x1), band.y1, max(x2, band.x2), band.y2)
+        vias(self.cell, "Via3", x1, band.y1, x2, band.y2)
+        if to is None:
+            t = self.trunks[net]
+            assert t[0] <= x1 and x2 <= t[2], (net, x, t)
+            y_end = (t[1], t[3])
+            vias(self.cell, "Via4", x1, t[1], x2, t[3])
+        else:
+            y_end = (to, to)
+        y_low = min(band.y1, y_end[0])
+        y_high = max(band.y2, y_end[1])
+        box(self.cell, "Metal4", x1, y_low, x2, y_high)
+        self.metal4.append((net, x1, y_low, x2, y_high))
+
+    def link(self, net_a, net_b, x, width=2.0):
+        """Metal4 between two trunks of one net."""
+        a, b = self.trunks[net_a], self.trunks[net_b]
+        x1, x2 = x - width / 2, x + width / 2
+        vias(self.cell, "Via4", x1, a[1], x2, a[3])
+        vias(self.cell, "Via4", x1, b[1], x2, b[3])
+        y_low, y_high = min(a[1], b[1]), max(a[3], b[3])
+        box(self.cell, "Metal4", x1, y_low, x2, y_high)
+        self.metal4.append((net_a, x1, y_low, x2, y_high))
+
+    def check(self):
+        for i, a in enumerate(self.metal4):
+            for b in self.metal4[i + 1:]:
+                if a[0] != b[0] and a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3 and a[2] < b[4] + 0.3 and b[2] < a[4] + 0.3:
+                    raise AssertionError(f"Metal4 {a} against {b}")
+
+
+# FLOORPLAN
+CS_X = 2.0
+ARRAY_X = 76.0
+CSH_PITCH = CSH_SIDE + 2.0
+CS_PITCH = CS_SIDE + 2.0
+CENTER = ARRAY_X + 4 * CSH_PITCH - 1.0
+ARRAY_Y = 80.0
+ROW1_Y = 5.0
+ROW2_Y = 57.0
+HUB_Y = 11.0
+DEVICE_GAP = 4.0
+
+# trunks, bottom to top; SZ shares the top track with VSS out beside the C_sh array
+TRUNKS = {
+    "VSS_RAIL": (0.5, 2.5), "N": (22.0, 25.0), "P": (26.0, 29.0), "SG": (30.0, 31.2),
+    "DUMP": (32.2, 33.4), "VBB": (34.4, 35.6), "VBP": (36.6, 37.8), "CS": (38.8, 40.0),
+    "S2": (41.0, 43.0), "S1": (44.0, 46.0), "VDD": (47.0, 50.0), "VSS": (51.0, 54.0), "SZ": (51.0, 54.0),
+}
+half = layout.create_cell("npath_half")
+spans = {name: (2.0, CENTER) for name in TRUNKS}
+spans["VSS"] = (ARRAY_X - 0.6, CENTER)
+spans["SZ"] = (2.0, ARRAY_X - 3.4)
+for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP"):
+    spans[name] = (2.0, CENTER - 40.0)
+for name in ("P", "N"):
+    spans[name] = (2.0, CENTER - 1.0)
+router = Router(half, {name: (spans[name][0], y1, spans[name][1], y2) for name, (y1, y2) in TRUNKS.items()})
+
+
+# SWITCHES
+# Both switches of this half face the hub with their drains; the mirrored half gives the other two.
+switch_cell, switch_bands = mos("nmos", SWITCH_W, SWITCH_L, SWITCH_NG, tap="bulk")
+switch_x = CENTER - 1.0 - switch_bands["width"] - 0.145
+upper = Placed(half, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, switch_x, HUB_Y + 1.0, tap="bulk")
+lower = Placed(half, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, switch_x, HUB_Y - 1.0, tap="bulk", mirror_y=True)
+hub = (upper.bands["d"].x1, lower.bands["d"].y1, CENTER, upper.bands["d"].y2)
+box(half, "Metal4", *hub)
+for device in (upper, lower):
+    band = device.bands["d"]
+    vias(half, "Via3", band.x1, band.y1, band.x2, band.y2)
+edge = upper.bands["s"].x1
+for x in (edge + 4.0, edge + 12.0):
+    router.drop(upper.bands["s"], "P", x, width=2.0)
+router.drop(upper.bands["b"], "VSS", edge + 8.0, width=1.0)
+router.drop(lower.bands["s"], "N", edge - 2.0, width=2.0)
+for x in (edge + 4.0, edge + 12.0):
+    router.drop(lower.bands["b"], "VSS_RAIL", x, width=1.0)
+LO_END = edge - 6.0
+for device in (upper, lower):
+    band = device.bands["g"]
+    box(half, "Metal3", LO_END, band.y1, band.x2, band.y2)
+lo_labels = [(LO_END, b.y1, LO_END + 1.0, b.y2) for b in (upper.bands["g"], lower.bands["g"])]
+router.link("VSS_RAIL", "VSS", CENTER - 29.0, width=2.0)
+
+
+# NIC, ROW ABOVE THE CHANNEL
+def narrow(device, d, g, s):
+    """Verticals for a one- or two-finger device: drain left, gate centre, source right."""
+    band = device.bands["g"]
+    router.drop(device.bands["d"], d, band.x1 - 1.4)
+    router.drop(device.bands["g"], g, (band.x1 + band.x2) / 2)
+    router.drop(device.bands["s"], s, band.x2 + 1.4)
+
+
+def spread(device, nets, count, width=1.0):
+    """Verticals spread over a wide device, nets in turn."""
+    band = device.bands["s"]
+    step = (band.x2 - band.x1 - 1.0) / (count * len(nets))
+    for i in range(count * len(nets)):
+        terminal, net = nets[i % len(nets)]
+        router.drop(device.bands[terminal], net, band.x1 + 0.5 + step * (i + 0.5), width)
+
+
+# RZ
+# Identical units in a row with a dummy at each end; the dummies are shorted to SZ.
+RZ_PITCH = RZ_W + 1.0
+rz_cell = pcell("rppd", w=fmt(RZ_W), l=fmt(RZ_L), b="0")
+rz_x, rz_y = 8.0, ROW2_Y + 1.0
+units = RZ_UNITS + 2
+for i in range(units):
+    place(half, rz_cell, rz_x + i * RZ_PITCH, rz_y)
+pads = db.Region(rz_cell.begin_shapes_rec(layer["Metal1"])).each_merged()
+pads = sorted([(p.bbox().left / 1000, p.bbox().bottom / 1000, p.bbox().right / 1000, p.bbox().top / 1000) for p in pads], key=lambda p: p[1])
+bottom_pad, top_pad = pads[0], pads[-1]
+left_end = rz_x - 1.0
+right_end = rz_x + (units - 1) * RZ_PITCH + RZ_W + 1.0
+for i in range(units):
+    ux = rz_x + i * RZ_PITCH
+    for pad in (bottom_pad, top_pad):
+        vias(half, "Via1", ux + pad[0], rz_y + pad[1], ux + pad[2], rz_y + pad[3])
+sz_strip = (left_end, rz_y + bottom_pad[1], right_end, rz_y + bottom_pad[3])
+s2_strip = (rz_x + RZ_PITCH, rz_y + top_pad[1], rz_x + RZ_UNITS * RZ_PITCH + RZ_W, rz_y + top_pad[3])
+for strip in (sz_strip, s2_strip):
+    box(half, "Metal2", *strip)
+    box(half, "Metal3", *strip)
+    vias(half, "Via2", *strip)
+for end, ux in ((left_end, rz_x), (right_end - 0.3, rz_x + (units - 1) * RZ_PITCH)):
+    box(half, "Metal2", min(end, ux), rz_y + top_pad[1], max(end + 0.3, ux + RZ_W), rz_y + top_pad[3])
+    box(half, "Metal2", end, rz_y + bottom_pad[1], end + 0.3, rz_y + top_pad[3])
+router.drop(Band(*sz_strip), "SZ", rz_x + 3.0)
+router.drop(Band(*sz_strip), "SZ", rz_x + 20.0)
+router.drop(Band(*s2_strip), "S2", rz_x + 8.0)
+router.drop(Band(*s2_strip), "S2", rz_x + 14.0)
+
+x = 44.0
+for net, w, ng in (("VBP", REF_DIODE_W, 1), ("SG", FIXED_W, 1), ("CS", CM_TAIL_W, 1)):
+    device = Placed(half, "pmos", w, BIAS_L, ng, x, ROW2_Y)
+    narrow(device, net, "VBP", "VDD")
+    x += 7.0
+for gate in ("P", "N"):
+    device = Placed(half, "pmos", CM_SIDE_W, BIAS_L, CM_SIDE_NG, x, ROW2_Y)
+    narrow(device, "DUMP", gate, "CS")
+    x += 7.0
+device = Placed(half, "pmos", CM_REF_W, BIAS_L, CM_REF_NG, x, ROW2_Y)
+narrow(device, "SG", "VBB", "CS")
+x += device.width + DEVICE_GAP
+
+tail_1 = Placed(half, "pmos", TAIL_W, BIAS_L, TAIL_NG, x, ROW2_Y)
+spread(tail_1, [("d", "S1"), ("s", "VDD"), ("g", "VBP")], 3)
+x += tail_1.width + DEVICE_GAP
+
+# CROSS-COUPLED PAIR
+# Four parts of each device, ABBA over BAAB, one well per part tied to its own source,
+# and a dummy at each end of both rows.
+PART_W, PART_NG = PAIR_W / PAIR_PARTS, PAIR_NG // PAIR_PARTS
+PAIR_ROWS = ("ABBA", "BAAB")
+PAIR_NETS = {"A": ("S1", "P", "N"), "B": ("S2", "N", "P")}
+WELL_GAP = 3.0
+part_width = mos("pmos", PART_W, PAIR_L, PART_NG)[1]["width"]
+dummy_width = mos("pmos", 2 * PART_W / PART_NG, PAIR_L, 2)[1]["width"]
+for row, pattern in enumerate(PAIR_ROWS):
+    y = ROW2_Y + row * 10.0
+    dummy = Placed(half, "pmos", 2 * PART_W / PART_NG, PAIR_L, 2, x, y)
+    for terminal in "dgs":
+        router.drop(dummy.bands[terminal], "VDD", x + dummy_width / 2)
+    column_x = x + dummy_width + WELL_GAP
+    for kind in pattern:
+        part = Placed(half, "pmos", PART_W, PAIR_L, PART_NG, column_x, y)
+        source, drain, gate = PAIR_NETS[kind]
+        offsets = {"S1": 1.2, "S2": 3.6, "P": 6.0, "N": 8.4}
+        router.drop(part.bands["s"], source, column_x + offsets[source])
+        router.drop(part.bands["d"], drain, column_x + offsets[drain])
+        router.drop(part.bands["g"], gate, column_x + offsets[gate])
+        column_x += part_width + WELL_GAP
+    dummy = Placed(half, "pmos", 2 * PART_W / PART_NG, PAIR_L, 2, column_x, y)
+    for terminal in "dgs":
+        router.drop(dummy.bands[terminal], "VDD", column_x + dummy_width / 2)
+x = column_x + dummy_width + DEVICE_GAP
+tail_2 = Placed(half, "pmos", TAIL_W, BIAS_L, TAIL_NG, x, ROW2_Y)
+spread(tail_2, [("d", "S2"), ("s", "VDD"), ("g", "VBP")], 3)
+print("row 2 ends at", x + tail_2.width)
+
+
+# NIC, ROW BELOW THE CHANNEL
+device = Placed(half, "nmos", CM_DUMP_W, BIAS_L, 1, 12.0, ROW1_Y)
+router.drop(device.bands["d"], "DUMP", 12.0 - 1.2)
+router.drop(device.bands["g"], "DUMP", 12.0 + 0.585)
+router.drop(device.bands["s"], "VSS_RAIL", 12.0 + 2.6)
+device = Placed(half, "nmos", SINK_DIODE_W, BIAS_L, SINK_DIODE_NG, 20.0, ROW1_Y)
+router.drop(device.bands["d"], "SG", 20.0 + 0.6)
+router.drop(device.bands["g"], "SG", 20.0 + 0.6)
+router.drop(device.bands["s"], "VSS_RAIL", 20.0 + 2.6)
+x = 196.0
+for drain in ("P", "N"):
+    sink = Placed(half, "nmos", SINK_W, BIAS_L, SINK_NG, x, ROW1_Y)
+    spread(sink, [("d", drain), ("g", "SG"), ("s", "VSS_RAIL")], 4)
+    x += sink.width + DEVICE_GAP
+print("row 1 ends at", x)
+
+
+# C_SH ARRAY
+# Two columns per node, bottom plates on one Metal5 sheet to VSS, top plates joined on
+# TopMetal1 and brought down to the node's trunk.
+CSH_ROWS = CSH_UNITS // 2
+csh_cell = pcell("cmim", w=fmt(CSH_SIDE), l=fmt(CSH_SIDE))
+array_top = ARRAY_Y + (CSH_ROWS - 1) * CSH_PITCH + CSH_SIDE
+box(half, "Metal5", ARRAY_X - 0.6, ARRAY_Y - 0.6, CENTER, array_top + 0.6)
+for column in range(4):
+    ux = ARRAY_X + column * CSH_PITCH
+    for row in range(CSH_ROWS):
+        uy = ARRAY_Y + row * CSH_PITCH
+        place(half, csh_cell, ux, uy)
+        if row + 1 < CSH_ROWS:
+            box(half, "TopMetal1", ux + 20.0, uy + CSH_SIDE - 0.5, ux + CSH_SIDE - 20.0, uy + CSH_PITCH + 0.5)
+        if column % 2 == 0:
+            box(half, "TopMetal1", ux + CSH_SIDE - 0.5, uy + 20.0, ux + CSH_PITCH + 0.5, uy + CSH_SIDE - 20.0)
+    node = "P" if column < 2 else "N"
+    feed = (ux + 26.75, TRUNKS[node][0] - 1.0, ux + 46.75, ARRAY_Y + 1.0)
+    box(half, "TopMetal1", *feed)
+    vias(half, "TopVia1", feed[0], TRUNKS[node][0], feed[2], TRUNKS[node][1], inset=(0.42, 0.1))
+    box(half, "Metal5", ux + 2.0, TRUNKS["VSS"][0], ux + 22.0, ARRAY_Y)
+
+# CS COLUMN
+cs_cell = pcell("cmim", w=fmt(CS_SIDE), l=fmt(CS_SIDE))
+cs_top = ARRAY_Y + (CS_UNITS - 1) * CS_PITCH + CS_SIDE
+box(half, "Metal5", CS_X - 0.6, ARRAY_Y - 0.6, CS_X + CS_SIDE + 0.6, cs_top + 0.6)
+box(half, "Metal5", CS_X + 2.0, TRUNKS["SZ"][0], CS_X + 30.0, ARRAY_Y)
+for row in range(CS_UNITS):
+    uy = ARRAY_Y + row * CS_PITCH
+    place(half, cs_cell, CS_X, uy)
+    if row + 1 < CS_UNITS:
+        box(half, "TopMetal1", CS_X + 20.0, uy + CS_SIDE - 0.5, CS_X + CS_SIDE - 20.0, uy + CS_PITCH + 0.5)
+feed = (CS_X + 40.0, TRUNKS["S1"][0] - 1.0, CS_X + 65.0, ARRAY_Y + 1.0)
+box(half, "TopMetal1", *feed)
+vias(half, "TopVia1", feed[0], TRUNKS["S1"][0], feed[2], TRUNKS["S1"][1], inset=(0.42, 0.1))
+
+router.check()
+
+
+# TOP
+place(top, half, 0, 0)
+place(top, half, 2 * CENTER, 0, mirror_x=True)
+width = 2 * CENTER
+
+
+def mirrored(x1, y1, x2, y2):
+    return (width - x2, y1, width - x1, y2)
+
+
+def trunk_label(net, trunk, x):
+    y1, y2 = TRUNKS[trunk]
+    label(net, "Metal5", x, y1, x + 1.0, y2)
+
+
+trunk_label("BBI_P", "P", 4.0)
+trunk_label("BBQ_P", "P", width - 5.0)
+trunk_label("BBI_N", "N", 4.0)
+trunk_label("BBQ_N", "N", width - 5.0)
+trunk_label("IB_NIC_I", "VBP", 4.0)
+trunk_label("IB_NIC_Q", "VBP", width - 5.0)
+trunk_label("VBB", "VBB", 4.0)
+trunk_label("VDD", "VDD", 4.0)
+trunk_label("VSS", "VSS_RAIL", 4.0)
+label("RF", "Metal4", CENTER - 0.5, HUB_Y - 0.5, CENTER + 0.5, HUB_Y + 0.5)
+label("LO0", "Metal3", *lo_labels[0])
+label("LO180", "Metal3", *lo_labels[1])
+label("LO90", "Metal3", *mirrored(*lo_labels[0]))
+label("LO270", "Metal3", *mirrored(*lo_labels[1]))
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print("wrote", OUT, "size", width, "x", array_top + 0.6)
