@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check figures nic-share bench-times clean
+.PHONY: all deps test check layout layout-png figures nic-share bench-times clean
 
 all: check
 
@@ -12,9 +14,19 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off run, every bench at every corner with its mismatch samples
-check: test
+# The whole sign-off run: the drawn core, then every bench at every corner with its mismatch samples
+check: test layout
+	$(SIGNOFF) run signoff/npath_core.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# The core's GDS, and its Magic extraction with the gate fingers merged into multi-finger devices
+layout:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/npath_core.py
+	$(SIGNOFF) extract signoff/npath_core.toml npath_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/npath_core.spice build/extracted/npath_core_merged.spice
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/png.py
 
 # Main figures of the receiver at tt, from the schematic
 figures: deps

@@ -52,15 +52,10 @@ VAMTQ RTQ IB_TIA_Q dc 0
 
 * WIRE LOADS
 Cw_acplate RFIN VSS 0.47p
-Cw_rf RF VSS 15f
 Cw_lo0 LO0 VSS 20f
 Cw_lo90 LO90 VSS 20f
 Cw_lo180 LO180 VSS 20f
 Cw_lo270 LO270 VSS 20f
-Cw_bbip BBI_P VSS 30f
-Cw_bbin BBI_N VSS 30f
-Cw_bbqp BBQ_P VSS 30f
-Cw_bbqn BBQ_N VSS 30f
 Cw_ioutp IOUTP VSS 10f
 Cw_ioutn IOUTN VSS 10f
 Cw_qoutp QOUTP VSS 10f

@@ -20,15 +20,10 @@ XBIAS VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM bias
 * WIRE LOADS
 * 0.1 fF/um of route, and the C_ac bottom plate at 7 aF/um^2 to substrate
 Cw_acplate RFIN VSS 0.47p
-Cw_rf RF VSS 15f
 Cw_lo0 LO0 VSS 20f
 Cw_lo90 LO90 VSS 20f
 Cw_lo180 LO180 VSS 20f
 Cw_lo270 LO270 VSS 20f
-Cw_bbip BBI_P VSS 30f
-Cw_bbin BBI_N VSS 30f
-Cw_bbqp BBQ_P VSS 30f
-Cw_bbqn BBQ_N VSS 30f
 Cw_ioutp IOUTP VSS 10f
 Cw_ioutn IOUTN VSS 10f
 Cw_qoutp QOUTP VSS 10f

@@ -129,15 +129,19 @@ def mos(kind, w, l, ng, tap="source"):
     mid = finger / 2
 
     # fingers
+    # Each finger reaches Metal2 and Metal3 only over its own half, so that source and drain
+    # stripes never run side by side (the switch drains are the RF node).
+    if finger >= 4:
+        halves = {"s": (mid + 0.5, finger - 0.25), "d": (0.25, mid - 0.5)}
+    else:
+        halves = {"s": (mid + 0.15, finger - 0.1), "d": (0.1, mid - 0.15)}
     for index, x in enumerate(columns):
-        box(cell, "Metal1", x - 0.145, 0, x + 0.145, finger)
-        box(cell, "Metal2", x - 0.145, 0, x + 0.145, finger)
-        vias(cell, "Via1", x - 0.145, 0.05, x + 0.145, finger - 0.05)
-        if index % 2 == 0:
-            vias(cell, "Via2", x - 0.145, mid + 0.15, x + 0.145, finger - 0.25)
-        else:
-            vias(cell, "Via2", x - 0.145, 0.25, x + 0.145, mid - 0.15)
-    box(cell, "Metal3", x_left, 0.25, x_right, mid - 0.15)
+        y1, y2 = halves["s" if index % 2 == 0 else "d"]
+        for metal in ("Metal1", "Metal2"):
+            box(cell, metal, x - 0.105, y1, x + 0.105, y2)
+        vias(cell, "Via1", x - 0.105, y1, x + 0.105, y2, inset=(0.01, 0.05))
+        vias(cell, "Via2", x - 0.105, y1, x + 0.105, y2, inset=(0.01, 0.05))
+    box(cell, "Metal3", x_left, halves["d"][0], x_right, halves["d"][1])
 
     # gate strip
     box(cell, "GatPoly", gates[0][0] - 0.1, -0.56, gates[-1][1] + 0.1, -0.18)
@@ -152,12 +156,12 @@ def mos(kind, w, l, ng, tap="source"):
         vias(cell, "Via1", c - 0.145, -0.515, c + 0.145, -0.225)
         vias(cell, "Via2", c - 0.145, -0.515, c + 0.145, -0.225)
     bands = {
-        "d": Band(x_left, 0.25, x_right, mid - 0.15),
+        "d": Band(x_left, halves["d"][0], x_right, halves["d"][1]),
         "g": Band(strip_left, -0.515, strip_right, -0.225),
     }
 
     # tap
-    source_top = finger - 0.25
+    source_top = halves["s"][1]
     if tap != "none":
         tap_length = x_right - x_left + 0.4
         tap_cell = pcell("ntap1" if kind == "pmos" else "ptap1", w=fmt(tap_length), l="1u")
@@ -176,8 +180,8 @@ def mos(kind, w, l, ng, tap="source"):
         else:
             box(cell, "Metal3", m1[0], m1[1], m1[2], m1[3])
             bands["b"] = Band(*m1)
-    box(cell, "Metal3", x_left, mid + 0.15, x_right, source_top)
-    bands["s"] = Band(x_left, mid + 0.15, x_right, source_top)
+    box(cell, "Metal3", x_left, halves["s"][0], x_right, source_top)
+    bands["s"] = Band(x_left, halves["s"][0], x_right, source_top)
     bands["width"] = x_right - x_left
     devices[name] = bands
     return cell, bands
@@ -276,11 +280,12 @@ switch_cell, switch_bands = mos("nmos", SWITCH_W, SWITCH_L, SWITCH_NG, tap="bulk
 switch_x = CENTER - 1.0 - switch_bands["width"] - 0.145
 upper = Placed(half, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, switch_x, HUB_Y + 1.0, tap="bulk")
 lower = Placed(half, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, switch_x, HUB_Y - 1.0, tap="bulk", mirror_y=True)
-hub = (upper.bands["d"].x1, lower.bands["d"].y1, CENTER, upper.bands["d"].y2)
-box(half, "Metal4", *hub)
+# The hub joins the two drain bands at the centre line only, clear of the gate strips.
 for device in (upper, lower):
     band = device.bands["d"]
+    box(half, "Metal4", band.x1, band.y1, CENTER, band.y2)
     vias(half, "Via3", band.x1, band.y1, band.x2, band.y2)
+box(half, "Metal4", CENTER - 0.8, lower.bands["d"].y1, CENTER, upper.bands["d"].y2)
 edge = upper.bands["s"].x1
 for x in (edge + 4.0, edge + 12.0):
     router.drop(upper.bands["s"], "P", x, width=2.0)

@@ -15,7 +15,7 @@ def test_probed_receiver_keeps_the_product_wiring():
     product = subckt_lines("cells/npath_rx.spice", "npath_rx_nodes")
     probed = subckt_lines("benches/rx_probed.spice", "rx_probed")
     shared = [line for line in product if line[0].upper() in ("XCAC", "XLO", "XBIAS") or line[0].startswith("Cw_")]
-    assert len(shared) == 17
+    assert len(shared) == 12
     for line in shared:
         assert line in probed, f"{' '.join(line)} differs in rx_probed"
 
