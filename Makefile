@@ -4,7 +4,7 @@ CONFIG = signoff/npath_rx.toml
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check layout layout-png figures nic-share bench-times clean
+.PHONY: all deps test check layout extracted layout-png figures nic-share bench-times clean
 
 all: check
 
@@ -15,14 +15,17 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off run: the drawn core, then every bench at every corner with its mismatch samples
-check: test layout
+check: test extracted
 	$(SIGNOFF) run signoff/npath_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# The core's GDS, and its Magic extraction with the gate fingers merged into multi-finger devices
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/npath_core.py
-	$(SIGNOFF) extract signoff/npath_core.toml npath_core
+
+# Magic's extraction of the core with its gate fingers merged into multi-finger devices,
+# which both configurations simulate
+extracted: layout
+	$(SIGNOFF) extract layout/extract.toml npath_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/npath_core.spice build/extracted/npath_core_merged.spice
 
 layout-png: layout

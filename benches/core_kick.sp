@@ -1,0 +1,37 @@
+* core_kick: the drawn core in the schematic receiver, differential kick at the baseband nodes with the clock held
+.include $ROOT/cells/npath_rx.spice
+.include $ROOT/cells/lo_gen.spice
+.include $ROOT/cells/tia.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/benches/adc_load.spice
+
+VDD vdd 0 {vdd}
+VRF rfin 0 dc 0 portnum 1 z0 50
+VCK clksrc 0 dc 0
+RCK clksrc clk 50
+
+XRX rfin clk ioutp ioutn qoutp qoutn bbip bbin bbqp bbqn vdd 0 npath_rx_nodes
+XADC1 ioutp 0 adc_load
+XADC2 ioutn 0 adc_load
+XADC3 qoutp 0 adc_load
+XADC4 qoutn 0 adc_load
+
+* KICK
+* One 30 ps step through 0.5 pF per node, opposite on the two sides of each pair
+VKP kickp 0 pwl(0 0 150n 0 150.03n 1)
+VKN kickn 0 pwl(0 0 150n 0 150.03n -1)
+XKIP kickp bbip cap_cmim w=18.2u l=18.2u
+XKIN kickn bbin cap_cmim w=18.2u l=18.2u
+XKQP kickp bbqp cap_cmim w=18.2u l=18.2u
+XKQN kickn bbqn cap_cmim w=18.2u l=18.2u
+
+.ic v(xrx.xlo.i)=0 v(xrx.xlo.ib)={vdd} v(xrx.xlo.q)=0 v(xrx.xlo.qb)={vdd}
+
+.control
+set num_threads=1
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+tran 100p 560n 0 1n
+wrdata kick.txt v(bbip) v(bbin) v(bbqp) v(bbqn) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+rusage totalcputime
+.endc
+.end
