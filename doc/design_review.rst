@@ -6,7 +6,7 @@ and working each case through with numbers. A second review of the fixed plan fo
 cases. The tables give each failing case in short, its severity, the fix or the reason for
 none, and the run that now covers it. "Met" and "missed" name the last whole sign-off run
 (the sign-off run of commit 845d162), on the schematic with estimated wire loads. No finding is covered by an
-extracted layout yet, because the core is not drawn.
+extracted layout yet. The core is now drawn (doc/layout.md), and the receiver benches read it.
 
 First review
 ------------
@@ -126,10 +126,12 @@ Second review
      - No receiver bench reads the extracted core, so gain, rejection, S11 and desense can
        pass on the schematic alone.
      - high
-     - Not built yet. Once the core is drawn, rx_1g, rx_300m and desense include the core
-       extracted in the same CI run, fail when it is missing, and label their figures
-       extracted.
-     - Pending as core_layout.
+     - The core is drawn. signoff/npath_rx.toml lists it with its layout, so rx_1g, rx_300m,
+       desense, nic_stopped and nic_running simulate the core extracted in the same run and
+       fail without its GDS.
+     - Rows gain_1g, rejection, s11_1g, s11_300m and desense, once a whole sign-off run
+       reads the extracted core. A single rx_1g run at ss_hot on it gave S11 -9.11 dB
+       (doc/layout.md).
    * - 4
      - The plan's TIA values give about 36 degrees of differential margin.
      - high

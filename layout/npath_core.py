@@ -22,7 +22,7 @@ BIAS_L = 0.5
 OUT = os.environ.get("NPATH_GDS", "build/gds/npath_core.gds")
 
 # LAYERS
-L = {
+LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
@@ -38,8 +38,8 @@ VIAS = {  # size, space, enclosure below, enclosure above
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-kit = db.Library.library_by_name("SG13_dev")
-layer = {name: layout.layer(*spec) for name, spec in L.items()}
+assert db.Library.library_by_name("SG13_dev"), "the kit's PCells need KLAYOUT_PATH"
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 pin_layer = {name: layout.layer(*spec) for name, spec in PIN.items()}
 top = layout.create_cell("npath_core")
 
@@ -76,7 +76,7 @@ def vias(cell, name, x1, y1, x2, y2, inset=None):
 
 
 def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
+    cell = layout.create_cell(name, "SG13_dev", params)
     assert cell is not None, name
     return cell
 
@@ -103,10 +103,9 @@ class Band:
     def __init__(self, x1, y1, x2, y2):
         self.x1, self.y1, self.x2, self.y2 = x1, y1, x2, y2
 
-    def moved(self, dx, dy, mirror_y=False, mirror_x=False):
+    def moved(self, dx, dy, mirror_y=False):
         ys = (-self.y2, -self.y1) if mirror_y else (self.y1, self.y2)
-        xs = (-self.x2, -self.x1) if mirror_x else (self.x1, self.x2)
-        return Band(xs[0] + dx, ys[0] + dy, xs[1] + dx, ys[1] + dy)
+        return Band(self.x1 + dx, ys[0] + dy, self.x2 + dx, ys[1] + dy)
 
 
 # MOS WITH BANDS
@@ -161,25 +160,22 @@ def mos(kind, w, l, ng, tap="source"):
     }
 
     # tap
+    tap_cell = pcell("ntap1" if kind == "pmos" else "ptap1", w=fmt(x_right - x_left + 0.4), l="1u")
+    tap_y = finger + 1.2
+    cell.insert(db.CellInstArray(tap_cell.cell_index(), db.Trans(um(x_left - 0.2), um(tap_y))))
+    pad = db.Region(tap_cell.begin_shapes_rec(layer["Metal1"])).bbox()
+    m1 = (x_left - 0.2 + pad.left / 1000, tap_y + pad.bottom / 1000, x_left - 0.2 + pad.right / 1000, tap_y + pad.top / 1000)
+    for metal in ("Metal2", "Metal3"):
+        box(cell, metal, *m1)
+    vias(cell, "Via1", *m1)
+    vias(cell, "Via2", *m1)
+    if kind == "pmos":
+        box(cell, "NWell", x_left - 0.5, -0.31, x_right + 0.5, tap_y + 1.31)
     source_top = halves["s"][1]
-    if tap != "none":
-        tap_length = x_right - x_left + 0.4
-        tap_cell = pcell("ntap1" if kind == "pmos" else "ptap1", w=fmt(tap_length), l="1u")
-        tap_y = finger + 1.2
-        cell.insert(db.CellInstArray(tap_cell.cell_index(), db.Trans(um(x_left - 0.2), um(tap_y))))
-        metal = db.Region(tap_cell.begin_shapes_rec(layer["Metal1"])).bbox()
-        m1 = (x_left - 0.2 + metal.left / 1000, tap_y + metal.bottom / 1000, x_left - 0.2 + metal.right / 1000, tap_y + metal.top / 1000)
-        box(cell, "Metal2", *m1)
-        vias(cell, "Via1", *m1)
-        vias(cell, "Via2", *m1)
-        if kind == "pmos":
-            box(cell, "NWell", x_left - 0.5, -0.31, x_right + 0.5, tap_y + 1.31)
-        if tap == "source":
-            source_top = m1[3]
-            box(cell, "Metal3", *m1)
-        else:
-            box(cell, "Metal3", m1[0], m1[1], m1[2], m1[3])
-            bands["b"] = Band(*m1)
+    if tap == "source":
+        source_top = m1[3]
+    else:
+        bands["b"] = Band(*m1)
     box(cell, "Metal3", x_left, halves["s"][0], x_right, source_top)
     bands["s"] = Band(x_left, halves["s"][0], x_right, source_top)
     bands["width"] = x_right - x_left
@@ -190,15 +186,13 @@ def mos(kind, w, l, ng, tap="source"):
 devices = {}
 
 
+# a device placed in a parent cell, with its bands in the parent's coordinates
 class Placed:
-    """A device placed in a parent cell, with its bands in the parent's coordinates."""
-
     def __init__(self, parent, kind, w, l, ng, x, y, tap="source", mirror_y=False):
         cell, bands = mos(kind, w, l, ng, tap)
         place(parent, cell, x, y, mirror_y=mirror_y)
         self.bands = {k: v.moved(x, y, mirror_y) for k, v in bands.items() if k != "width"}
         self.width = bands["width"]
-        self.x = x
 
 
 # VERTICALS AND TRUNKS
@@ -210,26 +204,22 @@ class Router:
         for name, (x1, y1, x2, y2) in trunks.items():
             box(cell, "Metal5", x1, y1, x2, y2)
 
-    def drop(self, band, net, x, width=0.8, to=None):
-        """Metal4 from a Metal3 band to a Metal5 trunk (or to a y), at x."""
+    # Metal4 from a Metal3 band to the net's trunk, at x; the band is stretched to reach x
+    def drop(self, band, net, x, width=0.8):
         x1, x2 = x - width / 2, x + width / 2
         if x1 < band.x1 or x2 > band.x2:
             box(self.cell, "Metal3", min(x1, band.x1), band.y1, max(x2, band.x2), band.y2)
         vias(self.cell, "Via3", x1, band.y1, x2, band.y2)
-        if to is None:
-            t = self.trunks[net]
-            assert t[0] <= x1 and x2 <= t[2], (net, x, t)
-            y_end = (t[1], t[3])
-            vias(self.cell, "Via4", x1, t[1], x2, t[3])
-        else:
-            y_end = (to, to)
-        y_low = min(band.y1, y_end[0])
-        y_high = max(band.y2, y_end[1])
+        trunk = self.trunks[net]
+        assert trunk[0] <= x1 and x2 <= trunk[2], (net, x, trunk)
+        vias(self.cell, "Via4", x1, trunk[1], x2, trunk[3])
+        y_low = min(band.y1, trunk[1])
+        y_high = max(band.y2, trunk[3])
         box(self.cell, "Metal4", x1, y_low, x2, y_high)
         self.metal4.append((net, x1, y_low, x2, y_high))
 
+    # Metal4 between two trunks of one net
     def link(self, net_a, net_b, x, width=2.0):
-        """Metal4 between two trunks of one net."""
         a, b = self.trunks[net_a], self.trunks[net_b]
         x1, x2 = x - width / 2, x + width / 2
         vias(self.cell, "Via4", x1, a[1], x2, a[3])
@@ -238,6 +228,7 @@ class Router:
         box(self.cell, "Metal4", x1, y_low, x2, y_high)
         self.metal4.append((net_a, x1, y_low, x2, y_high))
 
+    # Metal4 of different nets must not touch
     def check(self):
         for i, a in enumerate(self.metal4):
             for b in self.metal4[i + 1:]:
@@ -302,16 +293,16 @@ router.link("VSS_RAIL", "VSS", CENTER - 29.0, width=2.0)
 
 
 # NIC, ROW ABOVE THE CHANNEL
+# verticals of a one- or two-finger device: drain left, gate centre, source right
 def narrow(device, d, g, s):
-    """Verticals for a one- or two-finger device: drain left, gate centre, source right."""
     band = device.bands["g"]
     router.drop(device.bands["d"], d, band.x1 - 1.4)
     router.drop(device.bands["g"], g, (band.x1 + band.x2) / 2)
     router.drop(device.bands["s"], s, band.x2 + 1.4)
 
 
+# verticals spread over a wide device, nets in turn
 def spread(device, nets, count, width=1.0):
-    """Verticals spread over a wide device, nets in turn."""
     band = device.bands["s"]
     step = (band.x2 - band.x1 - 1.0) / (count * len(nets))
     for i in range(count * len(nets)):

@@ -10,8 +10,9 @@ figure is blocker rejection: with the LO at 1.0 GHz, a tone 40 MHz from the LO m
 least 18 dB below a wanted tone 5 MHz from it.
 
 Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim,
-simulated in ngspice 45. This is the first cut on transistors, on the schematic with
-estimated wire loads. The core is not drawn yet, and there is no model yet.
+simulated in ngspice 45. The core (mixer and both NICs) is drawn and passes the kit's LVS
+(doc/layout.md), and every receiver bench simulates it extracted. The other blocks are
+schematics with estimated wire loads, and there is no model yet.
 
 ```
                 CLK2X (2 f_LO, 50 Ohm, 30 ps edges)
@@ -195,7 +196,8 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 | --- | --- |
 | `make figures` | prints the main figures of the receiver at tt (rx_1g and rx_300m) |
-| `make check` | runs the tests (pytest on the meas package), then `signoff run signoff/npath_rx.toml` |
+| `make check` | runs the tests (pytest on the meas package), draws and extracts the core, then `signoff run signoff/npath_core.toml` and `signoff run signoff/npath_rx.toml` |
+| `make layout-png` | draws the core and redraws doc/npath_core.png |
 
 `make check` is the test command that .ci/run calls. `make bench-times` prints the time that
 every ngspice run of the last sign-off run reports.
@@ -212,6 +214,7 @@ margin to 30 minutes on 8 cores is small.
 | Fault | Patch | Must fail |
 | --- | --- | --- |
 | VOCM feedback divider legs swapped in bias | tests/faults/vocm_divider_swapped.patch | bias_startup (VOCM leaves its window) |
+| Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
 
 ## References
 
