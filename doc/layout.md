@@ -72,8 +72,7 @@ Every port is labelled on its pin layer in the top cell.
 
 The RF node holds the tightest row (S11 at ss_hot). The drawn RF net was kept within 150 fF
 of what the schematic carried (15 fF of Cw_rf plus the switch junctions). Figures are from the
-extracted layout, `signoff extract layout/extract.toml npath_core` on commit 696cadc's
-successor b24edcb.
+extracted layout, `signoff extract layout/extract.toml npath_core` on commit b24edcb.
 
 | Part of the RF net | Schematic | Extracted |
 | --- | --- | --- |
@@ -118,8 +117,8 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-`signoff sim signoff/npath_rx.toml BENCH --corner CORNER`, with the extracted core and the
-other blocks as schematics:
+`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commit b24edcb, with the
+extracted core and the other blocks as schematics:
 
 | Bench, corner | Figure | Schematic | Extracted core |
 | --- | --- | --- | --- |
@@ -127,11 +126,22 @@ other blocks as schematics:
 | | rejection (dB) | 23.52 | 23.53 |
 | | S11 (dB) | -11.87 | -11.81 |
 | | image rejection (dB) | 51.9 | 47.4 |
-| rx_1g, ss_hot | gain (dB) | 15.94 | |
-| | rejection (dB) | 24.59 | |
-| | S11 (dB) | -9.13 | |
-| | image rejection (dB) | 40.4 | |
+| rx_1g, ss_hot | gain (dB) | 15.94 | 16.00 |
+| | rejection (dB) | 24.59 | 24.52 |
+| | S11 (dB) | -9.13 | -9.11 |
+| | image rejection (dB) | 40.4 | 40.6 |
 | rx_300m, ss_hot | gain (dB) | 16.61 | 16.62 |
 | | S11 (dB) | -11.70 | -11.67 |
 
-The schematic figures are from the whole sign-off run of commit 845d162.
+The schematic figures are from the whole sign-off run of commit 845d162. S11 moves by less
+than 0.1 dB, less than the 85 fF of added RF wiring would suggest, and the reason was not
+traced. Image rejection at tt fell from 51.9 to 47.4 dB, still 22 dB above its limit, and
+that cause was not traced either.
+
+ngspice reported these times (its rusage line, one thread, shared machine):
+
+| Run | Time |
+| --- | --- |
+| rx_1g, tt | 530.7 s (8 min 47 s of CPU for the whole `signoff sim`, with the extraction) |
+| rx_1g, ss_hot | 394.5 s |
+| rx_300m, ss_hot | 232.1 s |
