@@ -46,7 +46,7 @@ Every port is labelled on its pin layer in the top cell.
 | --- | --- | --- |
 | RF | Metal4 | hub at the centre, x 377, y 11 |
 | LO0, LO180 | Metal3 | gate strips of the left switches, x 353 |
-| LO90, LO270 | Metal3 | gate strips of the right switches, x 401 |
+| LO90, LO270 | Metal3 | gate strips of the right switches, x 400 |
 | BBI_P, BBQ_P | Metal5 | trunk at y 26 to 29, left and right ends |
 | BBI_N, BBQ_N | Metal5 | trunk at y 22 to 25, left and right ends |
 | IB_NIC_I, IB_NIC_Q | Metal5 | trunk at y 36.6 to 37.8, left and right ends |
@@ -66,7 +66,8 @@ Every port is labelled on its pin layer in the top cell.
   drops.
 - Cs and C_sh. Arrays of identical cmim units, 71 um and 73.5 um.
 - Switches. The 2 x 2 block is symmetric about the hub in both axes. Each drain band joins
-  the hub the same way, and each LO strip runs 23.6 um from its label to its switch.
+  the hub the same way, and every LO line is the same Metal3 strip, 6 um from its label to
+  its switch.
 
 ## RF budget
 
