@@ -2,21 +2,21 @@ import os
 import klayout.db as db
 
 # SIZES (cells/mixer.spice, cells/nic.spice)
-SWITCH_W, SWITCH_L, SWITCH_NG = 160, 0.13, 32
-CSH_SIDE, CSH_UNITS = 73.5, 16
-PAIR_W, PAIR_L, PAIR_NG = 400, 0.13, 80
+SWITCH_W, SWITCH_L, SWITCH_NG = 160, 0.13, 32  # XS0 to XS270
+CSH_SIDE, CSH_UNITS = 73.5, 16  # XCI_P to XCQ_N, m per node
+PAIR_W, PAIR_L, PAIR_NG = 400, 0.13, 80  # XM1, XM2
 PAIR_PARTS = 4
-CS_SIDE, CS_UNITS = 71, 5
-RZ_W, RZ_L, RZ_UNITS = 2, 1.6, 8
-TAIL_W, TAIL_NG = 120, 24
-SINK_W, SINK_NG = 400, 80
-SINK_DIODE_W, SINK_DIODE_NG = 20, 4
-REF_DIODE_W = 2
-FIXED_W = 3.3
-CM_TAIL_W = 8
-CM_SIDE_W, CM_SIDE_NG = 10, 2
-CM_REF_W, CM_REF_NG = 20, 4
-CM_DUMP_W = 2
+CS_SIDE, CS_UNITS = 71, 5  # XCS
+RZ_W, RZ_L, RZ_UNITS = 2, 1.6, 8  # XRZ1 to XRZ8
+TAIL_W, TAIL_NG = 120, 24  # XT1, XT2
+SINK_W, SINK_NG = 400, 80  # XK1, XK2
+SINK_DIODE_W, SINK_DIODE_NG = 20, 4  # XKD
+REF_DIODE_W = 2  # XTD
+FIXED_W = 3.3  # XTF
+CM_TAIL_W = 8  # XTA
+CM_SIDE_W, CM_SIDE_NG = 10, 2  # XAP, XAN
+CM_REF_W, CM_REF_NG = 20, 4  # XAR
+CM_DUMP_W = 2  # XDUMP
 BIAS_L = 0.5
 
 OUT = os.environ.get("NPATH_GDS", "build/gds/npath_core.gds")
