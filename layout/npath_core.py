@@ -195,8 +195,8 @@ class Placed:
         self.width = bands["width"]
 
 
-# VERTICALS AND TRUNKS
-class Router:
+# TRUNKS AND VERTICALS
+class Trunks:
     def __init__(self, cell, trunks):
         self.cell = cell
         self.trunks = trunks  # name -> (x1, y1, x2, y2) on Metal5
@@ -262,7 +262,7 @@ for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP"):
     spans[name] = (2.0, CENTER - 40.0)
 for name in ("P", "N"):
     spans[name] = (2.0, CENTER - 1.0)
-router = Router(half, {name: (spans[name][0], y1, spans[name][1], y2) for name, (y1, y2) in TRUNKS.items()})
+trunks = Trunks(half, {name: (spans[name][0], y1, spans[name][1], y2) for name, (y1, y2) in TRUNKS.items()})
 
 
 # SWITCHES
@@ -279,26 +279,26 @@ for device in (upper, lower):
 box(half, "Metal4", CENTER - 0.8, lower.bands["d"].y1, CENTER, upper.bands["d"].y2)
 edge = upper.bands["s"].x1
 for x in (edge + 4.0, edge + 12.0):
-    router.drop(upper.bands["s"], "P", x, width=2.0)
-router.drop(upper.bands["b"], "VSS", edge + 8.0, width=1.0)
-router.drop(lower.bands["s"], "N", edge - 2.0, width=2.0)
+    trunks.drop(upper.bands["s"], "P", x, width=2.0)
+trunks.drop(upper.bands["b"], "VSS", edge + 8.0, width=1.0)
+trunks.drop(lower.bands["s"], "N", edge - 2.0, width=2.0)
 for x in (edge + 4.0, edge + 12.0):
-    router.drop(lower.bands["b"], "VSS_RAIL", x, width=1.0)
+    trunks.drop(lower.bands["b"], "VSS_RAIL", x, width=1.0)
 LO_END = edge - 6.0
 for device in (upper, lower):
     band = device.bands["g"]
     box(half, "Metal3", LO_END, band.y1, band.x2, band.y2)
 lo_labels = [(LO_END, b.y1, LO_END + 1.0, b.y2) for b in (upper.bands["g"], lower.bands["g"])]
-router.link("VSS_RAIL", "VSS", CENTER - 29.0, width=2.0)
+trunks.link("VSS_RAIL", "VSS", CENTER - 29.0, width=2.0)
 
 
 # NIC, ROW ABOVE THE CHANNEL
 # verticals of a one- or two-finger device: drain left, gate centre, source right
 def narrow(device, d, g, s):
     band = device.bands["g"]
-    router.drop(device.bands["d"], d, band.x1 - 1.4)
-    router.drop(device.bands["g"], g, (band.x1 + band.x2) / 2)
-    router.drop(device.bands["s"], s, band.x2 + 1.4)
+    trunks.drop(device.bands["d"], d, band.x1 - 1.4)
+    trunks.drop(device.bands["g"], g, (band.x1 + band.x2) / 2)
+    trunks.drop(device.bands["s"], s, band.x2 + 1.4)
 
 
 # verticals spread over a wide device, nets in turn
@@ -307,7 +307,7 @@ def spread(device, nets, count, width=1.0):
     step = (band.x2 - band.x1 - 1.0) / (count * len(nets))
     for i in range(count * len(nets)):
         terminal, net = nets[i % len(nets)]
-        router.drop(device.bands[terminal], net, band.x1 + 0.5 + step * (i + 0.5), width)
+        trunks.drop(device.bands[terminal], net, band.x1 + 0.5 + step * (i + 0.5), width)
 
 
 # RZ
@@ -336,10 +336,10 @@ for strip in (sz_strip, s2_strip):
 for end, ux in ((left_end, rz_x), (right_end - 0.3, rz_x + (units - 1) * RZ_PITCH)):
     box(half, "Metal2", min(end, ux), rz_y + top_pad[1], max(end + 0.3, ux + RZ_W), rz_y + top_pad[3])
     box(half, "Metal2", end, rz_y + bottom_pad[1], end + 0.3, rz_y + top_pad[3])
-router.drop(Band(*sz_strip), "SZ", rz_x + 3.0)
-router.drop(Band(*sz_strip), "SZ", rz_x + 20.0)
-router.drop(Band(*s2_strip), "S2", rz_x + 8.0)
-router.drop(Band(*s2_strip), "S2", rz_x + 14.0)
+trunks.drop(Band(*sz_strip), "SZ", rz_x + 3.0)
+trunks.drop(Band(*sz_strip), "SZ", rz_x + 20.0)
+trunks.drop(Band(*s2_strip), "S2", rz_x + 8.0)
+trunks.drop(Band(*s2_strip), "S2", rz_x + 14.0)
 
 x = 44.0
 for net, w, ng in (("VBP", REF_DIODE_W, 1), ("SG", FIXED_W, 1), ("CS", CM_TAIL_W, 1)):
@@ -371,19 +371,19 @@ for row, pattern in enumerate(PAIR_ROWS):
     y = ROW2_Y + row * 10.0
     dummy = Placed(half, "pmos", 2 * PART_W / PART_NG, PAIR_L, 2, x, y)
     for terminal in "dgs":
-        router.drop(dummy.bands[terminal], "VDD", x + dummy_width / 2)
+        trunks.drop(dummy.bands[terminal], "VDD", x + dummy_width / 2)
     column_x = x + dummy_width + WELL_GAP
     for kind in pattern:
         part = Placed(half, "pmos", PART_W, PAIR_L, PART_NG, column_x, y)
         source, drain, gate = PAIR_NETS[kind]
         offsets = {"S1": 1.2, "S2": 3.6, "P": 6.0, "N": 8.4}
-        router.drop(part.bands["s"], source, column_x + offsets[source])
-        router.drop(part.bands["d"], drain, column_x + offsets[drain])
-        router.drop(part.bands["g"], gate, column_x + offsets[gate])
+        trunks.drop(part.bands["s"], source, column_x + offsets[source])
+        trunks.drop(part.bands["d"], drain, column_x + offsets[drain])
+        trunks.drop(part.bands["g"], gate, column_x + offsets[gate])
         column_x += part_width + WELL_GAP
     dummy = Placed(half, "pmos", 2 * PART_W / PART_NG, PAIR_L, 2, column_x, y)
     for terminal in "dgs":
-        router.drop(dummy.bands[terminal], "VDD", column_x + dummy_width / 2)
+        trunks.drop(dummy.bands[terminal], "VDD", column_x + dummy_width / 2)
 x = column_x + dummy_width + DEVICE_GAP
 tail_2 = Placed(half, "pmos", TAIL_W, BIAS_L, TAIL_NG, x, ROW2_Y)
 spread(tail_2, [("d", "S2"), ("s", "VDD"), ("g", "VBP")], 3)
@@ -392,13 +392,13 @@ print("row 2 ends at", x + tail_2.width)
 
 # NIC, ROW BELOW THE CHANNEL
 device = Placed(half, "nmos", CM_DUMP_W, BIAS_L, 1, 12.0, ROW1_Y)
-router.drop(device.bands["d"], "DUMP", 12.0 - 1.2)
-router.drop(device.bands["g"], "DUMP", 12.0 + 0.585)
-router.drop(device.bands["s"], "VSS_RAIL", 12.0 + 2.6)
+trunks.drop(device.bands["d"], "DUMP", 12.0 - 1.2)
+trunks.drop(device.bands["g"], "DUMP", 12.0 + 0.585)
+trunks.drop(device.bands["s"], "VSS_RAIL", 12.0 + 2.6)
 device = Placed(half, "nmos", SINK_DIODE_W, BIAS_L, SINK_DIODE_NG, 20.0, ROW1_Y)
-router.drop(device.bands["d"], "SG", 20.0 + 0.6)
-router.drop(device.bands["g"], "SG", 20.0 + 0.6)
-router.drop(device.bands["s"], "VSS_RAIL", 20.0 + 2.6)
+trunks.drop(device.bands["d"], "SG", 20.0 + 0.6)
+trunks.drop(device.bands["g"], "SG", 20.0 + 0.6)
+trunks.drop(device.bands["s"], "VSS_RAIL", 20.0 + 2.6)
 x = 196.0
 for drain in ("P", "N"):
     sink = Placed(half, "nmos", SINK_W, BIAS_L, SINK_NG, x, ROW1_Y)
@@ -443,7 +443,7 @@ feed = (CS_X + 40.0, TRUNKS["S1"][0] - 1.0, CS_X + 65.0, ARRAY_Y + 1.0)
 box(half, "TopMetal1", *feed)
 vias(half, "TopVia1", feed[0], TRUNKS["S1"][0], feed[2], TRUNKS["S1"][1], inset=(0.42, 0.1))
 
-router.check()
+trunks.check()
 
 
 # TOP
