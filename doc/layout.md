@@ -118,8 +118,9 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commit b24edcb, with the
-extracted core and the other blocks as schematics:
+`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commit b24edcb (rx_1g, rx_300m)
+and 518d34c (nic_running, desense), whose layouts are the same, with the extracted core and
+the other blocks as schematics:
 
 | Bench, corner | Figure | Schematic | Extracted core |
 | --- | --- | --- | --- |
@@ -133,6 +134,8 @@ extracted core and the other blocks as schematics:
 | | image rejection (dB) | 40.4 | 40.6 |
 | rx_300m, ss_hot | gain (dB) | 16.61 | 16.62 |
 | | S11 (dB) | -11.70 | -11.67 |
+| nic_running, tt | kick decay (dB) | 38.8 | 38.9 |
+| desense, tt | gain drop (dB) | -0.06 | -0.00 |
 
 The schematic figures are from the whole sign-off run of commit 845d162. S11 moves by less
 than 0.1 dB, less than the 85 fF of added RF wiring would suggest, and the reason was not
@@ -146,3 +149,5 @@ ngspice reported these times (its rusage line, one thread, shared machine):
 | rx_1g, tt | 530.7 s (8 min 47 s of CPU for the whole `signoff sim`, with the extraction) |
 | rx_1g, ss_hot | 394.5 s |
 | rx_300m, ss_hot | 232.1 s |
+| nic_running, tt | 859.9 s |
+| desense, tt | 1080.0 s |
