@@ -137,16 +137,19 @@ the other blocks as schematics:
 | nic_running, tt | kick decay (dB) | 38.8 | 38.9 |
 | desense, tt | gain drop (dB) | -0.06 | -0.00 |
 
-The schematic figures are from the whole sign-off run of commit 845d162. S11 moves by less
-than 0.1 dB, less than the 85 fF of added RF wiring would suggest, and the reason was not
-traced. Image rejection at tt fell from 51.9 to 47.4 dB, still 22 dB above its limit, and
-that cause was not traced either.
+The schematic figures are from the whole sign-off run of commit 845d162, with the estimated
+wire loads. A run of rx_1g at tt with `--schematic` on commit 518d34c (schematic core, no RF
+or baseband wire loads, since those have left cells/npath_rx.spice) gave gain 18.26 dB,
+rejection 23.54 dB, S11 -11.96 dB and image rejection 53.8 dB. Against it the extracted
+core's 100 fF of RF wiring moves S11 by 0.15 dB. Image rejection at tt falls to 47.4 dB,
+still 22 dB above its limit; the cause was not traced.
 
 ngspice reported these times (its rusage line, one thread, shared machine):
 
 | Run | Time |
 | --- | --- |
 | rx_1g, tt | 530.7 s (8 min 47 s of CPU for the whole `signoff sim`, with the extraction) |
+| rx_1g, tt, `--schematic` | 581.1 s |
 | rx_1g, ss_hot | 394.5 s |
 | rx_300m, ss_hot | 232.1 s |
 | nic_running, tt | 859.9 s |
