@@ -267,8 +267,8 @@ trunks = Trunks(half, {name: (spans[name][0], y1, spans[name][1], y2) for name, 
 
 # SWITCHES
 # Both switches of this half face the hub with their drains; the mirrored half gives the other two.
-switch_cell, switch_bands = mos("nmos", SWITCH_W, SWITCH_L, SWITCH_NG, tap="bulk")
-switch_x = CENTER - 1.0 - switch_bands["width"] - 0.145
+switch_width = mos("nmos", SWITCH_W, SWITCH_L, SWITCH_NG, tap="bulk")[1]["width"]
+switch_x = CENTER - 1.0 - switch_width - 0.145
 upper = Placed(half, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, switch_x, HUB_Y + 1.0, tap="bulk")
 lower = Placed(half, "nmos", SWITCH_W, SWITCH_L, SWITCH_NG, switch_x, HUB_Y - 1.0, tap="bulk", mirror_y=True)
 # The hub joins the two drain bands at the centre line only, clear of the gate strips.
@@ -387,7 +387,6 @@ for row, pattern in enumerate(PAIR_ROWS):
 x = column_x + dummy_width + DEVICE_GAP
 tail_2 = Placed(half, "pmos", TAIL_W, BIAS_L, TAIL_NG, x, ROW2_Y)
 spread(tail_2, [("d", "S2"), ("s", "VDD"), ("g", "VBP")], 3)
-print("row 2 ends at", x + tail_2.width)
 
 
 # NIC, ROW BELOW THE CHANNEL
@@ -404,7 +403,6 @@ for drain in ("P", "N"):
     sink = Placed(half, "nmos", SINK_W, BIAS_L, SINK_NG, x, ROW1_Y)
     spread(sink, [("d", drain), ("g", "SG"), ("s", "VSS_RAIL")], 4)
     x += sink.width + DEVICE_GAP
-print("row 1 ends at", x)
 
 
 # C_SH ARRAY
