@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -14,10 +15,9 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off run: the drawn core, then every bench at every corner with its mismatch samples
+# The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
 check: test extracted
-	$(SIGNOFF) run signoff/npath_core.toml
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/npath_core.py
