@@ -118,9 +118,9 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commit b24edcb (rx_1g, rx_300m)
-and 518d34c (nic_running, desense), whose layouts are the same, with the extracted core and
-the other blocks as schematics:
+`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commits b24edcb (rx_1g and
+rx_300m at tt and ss_hot), 518d34c (nic_running, desense) and 49ea9c9 (rx_1g at ff_cold),
+whose layouts are the same, with the extracted core and the other blocks as schematics:
 
 | Bench, corner | Figure | Schematic | Extracted core |
 | --- | --- | --- | --- |
@@ -132,6 +132,10 @@ the other blocks as schematics:
 | | rejection (dB) | 24.59 | 24.52 |
 | | S11 (dB) | -9.13 | -9.11 |
 | | image rejection (dB) | 40.4 | 40.6 |
+| rx_1g, ff_cold | gain (dB) | 19.82 | 19.84 |
+| | rejection (dB) | 22.36 | 22.37 |
+| | S11 (dB) | -12.72 | -12.54 |
+| | image rejection (dB) | 38.6 | 49.3 |
 | rx_300m, ss_hot | gain (dB) | 16.61 | 16.62 |
 | | S11 (dB) | -11.70 | -11.67 |
 | nic_running, tt | kick decay (dB) | 38.8 | 38.9 |
@@ -141,8 +145,9 @@ The schematic figures are from the whole sign-off run of commit 845d162, with th
 wire loads. A run of rx_1g at tt with `--schematic` on commit 518d34c (schematic core, no RF
 or baseband wire loads, since those have left cells/npath_rx.spice) gave gain 18.26 dB,
 rejection 23.54 dB, S11 -11.96 dB and image rejection 53.8 dB. Against it the extracted
-core's 100 fF of RF wiring moves S11 by 0.15 dB. Image rejection at tt falls to 47.4 dB,
-still 22 dB above its limit; the cause was not traced.
+core's 100 fF of RF wiring moves S11 by 0.15 dB. Image rejection moves both ways between
+schematic and extracted core (4.5 dB lower at tt, 10.7 dB higher at ff_cold) and stays at
+least 22 dB above its limit. The cause was not traced.
 
 ngspice reported these times (its rusage line, one thread, shared machine):
 
@@ -151,6 +156,7 @@ ngspice reported these times (its rusage line, one thread, shared machine):
 | rx_1g, tt | 530.7 s (8 min 47 s of CPU for the whole `signoff sim`, with the extraction) |
 | rx_1g, tt, `--schematic` | 581.1 s |
 | rx_1g, ss_hot | 394.5 s |
+| rx_1g, ff_cold | 774.8 s |
 | rx_300m, ss_hot | 232.1 s |
 | nic_running, tt | 859.9 s |
 | desense, tt | 1080.0 s |
