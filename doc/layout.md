@@ -100,7 +100,7 @@ match fails, and so does every bench that instantiates the core.
 
 ## Sign-off of the core
 
-`signoff run signoff/npath_core.toml` on commit 49ea9c9 ended in SIGNOFF OPEN:
+`signoff run signoff/npath_core.toml` on commit 604d590 ended in SIGNOFF OPEN:
 
 | Check | Result |
 | --- | --- |
