@@ -119,7 +119,7 @@ which draws three parts of XM1 and five of XM2.
 ## Receiver on the extracted core
 
 `signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commits b24edcb (rx_1g and
-rx_300m at tt and ss_hot), 518d34c (nic_running, desense) and 49ea9c9 (rx_1g at ff_cold),
+rx_300m at tt and ss_hot), 518d34c (nic_running and desense at tt) and 49ea9c9 (rx_1g and desense at ff_cold),
 whose layouts are the same, with the extracted core and the other blocks as schematics:
 
 | Bench, corner | Figure | Schematic | Extracted core |
@@ -140,6 +140,7 @@ whose layouts are the same, with the extracted core and the other blocks as sche
 | | S11 (dB) | -11.70 | -11.67 |
 | nic_running, tt | kick decay (dB) | 38.8 | 38.9 |
 | desense, tt | gain drop (dB) | -0.06 | -0.00 |
+| desense, ff_cold | gain drop (dB) | -0.04 | 0.01 |
 
 The schematic figures are from the whole sign-off run of commit 845d162, with the estimated
 wire loads. A run of rx_1g at tt with `--schematic` on commit 518d34c (schematic core, no RF
@@ -158,5 +159,14 @@ ngspice reported these times (its rusage line, one thread, shared machine):
 | rx_1g, ss_hot | 394.5 s |
 | rx_1g, ff_cold | 774.8 s |
 | rx_300m, ss_hot | 232.1 s |
+| rx_300m, ss_hot, `--schematic` | 275.4 s |
 | nic_running, tt | 859.9 s |
 | desense, tt | 1080.0 s |
+| desense, ff_cold | 1637.6 s (24 min 25 s of CPU for the whole `signoff sim`) |
+
+The two `--schematic` runs were made at the same time as extracted runs, under the same
+load, and took no less time, so the extracted core costs no time of its own in those benches.
+desense at ff_cold took 15.2 min on the schematic in the sign-off run of commit 845d162 and
+27.3 min on the extracted core here, close to its 30-minute limit. No schematic run of it was
+made under the same load, and whether a whole sign-off run keeps it inside the limit was not
+tried.
