@@ -164,8 +164,9 @@ ngspice reported these times (its rusage line, one thread, shared machine):
 | desense, tt | 1080.0 s |
 | desense, ff_cold | 1637.6 s (24 min 25 s of CPU for the whole `signoff sim`) |
 
-The two `--schematic` runs were made at the same time as extracted runs, under the same
-load, and took no less time, so the extracted core costs no time of its own in those benches.
+The two `--schematic` runs took no less time than the extracted ones on the same machine
+(whose load from other work varied), so rx_1g and rx_300m show no time cost of the extracted
+core.
 desense at ff_cold took 15.2 min on the schematic in the sign-off run of commit 845d162 and
 27.3 min on the extracted core here, close to its 30-minute limit. No schematic run of it was
 made under the same load, and whether a whole sign-off run keeps it inside the limit was not
