@@ -11,8 +11,9 @@ least 18 dB below a wanted tone 5 MHz from it.
 
 Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim,
 simulated in ngspice 45. The core (mixer and both NICs) is drawn and passes the kit's LVS
-(doc/layout.md), and every receiver bench simulates it extracted. The other blocks are
-schematics with estimated wire loads, and there is no model yet.
+(doc/layout.md), and rx_1g, rx_300m, desense, nic_stopped and nic_running simulate it
+extracted. The other blocks are schematics with estimated wire loads, and there is no model
+yet.
 
 ```
                 CLK2X (2 f_LO, 50 Ohm, 30 ps edges)
