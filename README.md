@@ -11,7 +11,7 @@ least 18 dB below a wanted tone 5 MHz from it.
 
 Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim,
 simulated in ngspice 45. The core (mixer and both NICs) is drawn and passes the kit's LVS
-(doc/layout.md), and rx_1g, rx_300m, desense, nic_stopped and nic_running simulate it
+(doc/layout.md), and rx_1g, rx_300m, desense, nic_stopped, nic_running and noise simulate it
 extracted. The other blocks are schematics with estimated wire loads, and there is no model
 yet.
 
