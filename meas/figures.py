@@ -168,6 +168,9 @@ NOISE_GROUPS = [  # path prefix in the noise testbench, group
     ("r.xbias", "bias"),
     ("n.xadc", "adc"),
     ("r.xadc", "adc"),
+    # the extracted core is flat, so its NIC and mixer devices read as one group
+    ("n.xcore.x", "core"),
+    ("r.xcore.x", "core"),
 ]
 
 

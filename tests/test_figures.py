@@ -114,6 +114,21 @@ def test_noise_shares_by_block():
     assert sum(shares.values()) == pytest.approx(1.0)
 
 
+def test_noise_shares_of_the_extracted_core(tmp_path):
+    from meas.figures import noise_shares
+
+    path = tmp_path / "parts.txt"
+    path.write_text(
+        "onoise_total = 2e-5\n"
+        "onoise_total_n.xcore.x12.nsg13_lv_nmos = 1e-5\n"
+        "onoise_total_n.xcore.xnici.xcore.xk1.nsg13_lv_nmos = 1e-5\n"
+        "onoise_total_rs = 1e-5\n"
+        "onoise_total_n.xtia.xota.xm1.nsg13_lv_nmos = 1e-5\n"
+    )
+    shares = noise_shares(str(path))
+    assert shares == pytest.approx({"core": 0.25, "nic": 0.25, "source": 0.25, "tia": 0.25})
+
+
 def test_noise_shares_refuse_an_unknown_device(tmp_path):
     from meas.figures import noise_shares
 

@@ -119,7 +119,8 @@ which draws three parts of XM1 and five of XM2.
 ## Receiver on the extracted core
 
 `signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commits b24edcb (rx_1g and
-rx_300m at tt and ss_hot), 518d34c (nic_running and desense at tt) and 49ea9c9 (rx_1g and desense at ff_cold),
+rx_300m at tt and ss_hot), 518d34c (nic_running and desense at tt), 49ea9c9 (rx_1g and desense at ff_cold) and
+1defbf7 with the noise grouping of meas/figures.py (noise),
 whose layouts are the same, with the extracted core and the other blocks as schematics:
 
 | Bench, corner | Figure | Schematic | Extracted core |
@@ -141,6 +142,7 @@ whose layouts are the same, with the extracted core and the other blocks as sche
 | nic_running, tt | kick decay (dB) | 38.8 | 38.9 |
 | desense, tt | gain drop (dB) | -0.06 | -0.00 |
 | desense, ff_cold | gain drop (dB) | -0.04 | 0.01 |
+| noise, tt | noise figure estimate (dB) | 20.2 | 20.18 |
 
 The schematic figures are from the whole sign-off run of commit 845d162, with the estimated
 wire loads. A run of rx_1g at tt with `--schematic` on commit 518d34c (schematic core, no RF
