@@ -118,10 +118,10 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commits b24edcb (rx_1g and
-rx_300m at tt and ss_hot), 518d34c (nic_running and desense at tt), 49ea9c9 (rx_1g and desense at ff_cold) and
-1defbf7 with the noise grouping of meas/figures.py (noise),
-whose layouts are the same, with the extracted core and the other blocks as schematics:
+`signoff sim signoff/npath_rx.toml BENCH --corner CORNER`, with the extracted core and the
+other blocks as schematics, on commits whose layouts are the same: b24edcb (rx_1g and
+rx_300m at tt and ss_hot), 518d34c (nic_running and desense at tt), 49ea9c9 (rx_1g and
+desense at ff_cold) and 2d4372a (noise, which needs that commit's noise grouping):
 
 | Bench, corner | Figure | Schematic | Extracted core |
 | --- | --- | --- | --- |
