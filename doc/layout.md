@@ -121,7 +121,8 @@ which draws three parts of XM1 and five of XM2.
 `signoff sim signoff/npath_rx.toml BENCH --corner CORNER`, with the extracted core and the
 other blocks as schematics, on commits whose layouts are the same: b24edcb (rx_1g and
 rx_300m at tt and ss_hot), 518d34c (nic_running and desense at tt), 49ea9c9 (rx_1g and
-desense at ff_cold) and 2d4372a (noise, which needs that commit's noise grouping):
+desense at ff_cold), 2d4372a (noise, which needs that commit's noise grouping) and f4674ea
+(nic_stopped):
 
 | Bench, corner | Figure | Schematic | Extracted core |
 | --- | --- | --- | --- |
@@ -139,6 +140,10 @@ desense at ff_cold) and 2d4372a (noise, which needs that commit's noise grouping
 | | image rejection (dB) | 38.6 | 49.3 |
 | rx_300m, ss_hot | gain (dB) | 16.61 | 16.62 |
 | | S11 (dB) | -11.70 | -11.67 |
+| nic_stopped, tt | kick decay (dB) | 45.3 | 45.3 |
+| | kick decay, 8 mismatch samples (dB) | 44.6 to 45.5 | 44.8 to 45.6 |
+| | I output offset, mean +- 3 sigma (mV) | -74.7 to 78.5 | -46.9 to 51.3 |
+| | Q output offset, mean +- 3 sigma (mV) | -74.2 to 78.4 | -45.9 to 69.9 |
 | nic_running, tt | kick decay (dB) | 38.8 | 38.9 |
 | desense, tt | gain drop (dB) | -0.06 | -0.00 |
 | desense, ff_cold | gain drop (dB) | -0.04 | 0.01 |
