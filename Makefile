@@ -2,8 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/npath_rx.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check figures nic-share bench-times crossed-corners rx-mismatch divider-start clean
+.PHONY: all deps test check layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start clean
 
 all: check
 
@@ -14,8 +16,20 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
-check: test
+check: test extracted
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+layout:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/npath_core.py
+
+# Magic's extraction of the core with its gate fingers merged into multi-finger devices,
+# which both configurations simulate
+extracted: layout
+	$(SIGNOFF) extract layout/extract.toml npath_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/npath_core.spice build/extracted/npath_core_merged.spice
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/png.py
 
 # Main figures of the receiver at tt, from the schematic
 figures: deps
