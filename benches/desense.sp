@@ -23,6 +23,11 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
+* Ten times the default charge tolerance, so that the 10 ps step limit and the clock edges set
+* the time step. On the schematic at tt this cut a quarter of the iterations and moved the
+* figures by less than 0.03 dB (doc/bench_speed.md).
+.option chgtol=1e-13
+
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
 
 .control

@@ -14,6 +14,11 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
+* Ten times the default charge tolerance, so that the 10 ps step limit and the clock edges set
+* the time step. On the schematic at tt this cut a quarter of the iterations and moved the
+* figures by less than 0.03 dB (doc/bench_speed.md).
+.option chgtol=1e-13
+
 * KICK
 * One 30 ps step through 0.5 pF per node, opposite on the two sides of each pair
 VKP kickp 0 pwl(0 0 150n 0 150.03n 1)
