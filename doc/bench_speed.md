@@ -11,8 +11,8 @@ the rest cluster at the clock edges and the LO edges that follow them.
   truncation-error test then rejects no step, and the 10 ps step limit and the breakpoints of
   the clock source set every step. Both transients of desense now take the same number of time
   points at tt (43,406), because the steps no longer depend on the signals.
-- rx_1g is listed ahead of nic_running in signoff/npath_rx.toml, because at ff_cold it is now
-  the longer of the two.
+- rx_1g is listed ahead of nic_running in signoff/npath_rx.toml, because nic_running at
+  ff_cold should now take about 8 CPU-min against 9.4 for rx_1g (see the last section).
 
 Everything else is unchanged: reltol = 1e-3 with Gear integration, the 10 ps step limit (30 ps
 in rx_300m), 150 ns of settling, the 200 ns window, the two transients of desense and the kick
@@ -34,18 +34,18 @@ given as well.
 | | | | | | gain_drop_db | -0.058 | -0.065 | -0.007 |
 | nic_running | 827 | 674 | 85,111 | 69,447 | decay_db | 38.840 | 38.845 | +0.005 |
 
-The Newton iterations fell by about a quarter in both benches (desense 167,126 for each
-transient against about 220,000, nic_running 268,295 against about 357,000, the before counts
-scaled from runs of the same decks with other lengths). In a quieter hour the same after decks
-took 693 s and 564 s. The Q pair of nic_running, which the worst-case figure does not use,
-moved from 44.17 to 44.08 dB.
+The Newton iterations fell by a quarter in both benches (desense 167,126 for each transient
+against about 220,000, scaled from a 700 ns run of the before deck, and nic_running 268,295
+against 356,967). A second before run of nic_running in the same hour as the after runs took
+986 s, and in a quieter hour decks with the after settings took 693 s and 564 s. The Q pair of
+nic_running, which the worst-case figure does not use, moved from 44.17 to 44.08 dB.
 
 rx_1g, rx_300m, loops, bias_startup, nic_stopped and noise are unchanged. nic_stopped takes
 11 s at tt (584 time points), so it was left alone.
 
 ## Checks at other corners
 
-desense at ff_cold, same commits, run together in one hour:
+desense at ff_cold, same commits, run within the same hour:
 
 | | Time (s) | Time points | gain_db | gain_blocked_db | gain_drop_db |
 | --- | --- | --- | --- | --- | --- |
@@ -59,7 +59,16 @@ differs by 0.035 dB from the gain that rx_1g reads at ff_cold (19.82 dB) with th
 With the larger charge tolerance the clean gain equals the rx_1g figure. A charge tolerance
 of 3e-14 gave the same shift (drop +0.031 dB at ff_cold, -0.068 dB at tt) and saved less.
 
-rx_1g at ss_hot was not rerun, because neither its deck nor the [spice] options changed.
+nic_running at ss_hot, same commits, run within the same hour:
+
+| | Time (s) | Time points | decay_db |
+| --- | --- | --- | --- |
+| Before | 789 | 73,926 | 35.186 |
+| After | 732 | 69,447 | 35.191 |
+
+The saving is smaller at ss_hot, where the before run already rejected few steps (2,238,
+against 12,324 at tt). rx_1g at ss_hot was not rerun, because neither its deck nor the [spice]
+options changed.
 
 ## What was tried and not kept
 
@@ -85,7 +94,8 @@ measured.
 
 ## Expected time of a sign-off run
 
-Scaled from the CI run on commit 845d162 by the iteration counts above, desense should take
-about 10 CPU-min at ff_cold instead of 15.2, and nic_running about 8 at ff_cold and 7.3 at tt
-instead of 10.8 and 9.7. rx_1g stays at about 7 at tt and 9.4 at ff_cold. The whole run
-should fall from 150 to 165 single-thread minutes to about 125 to 140.
+Scaled from the CI run on commit 845d162 by the ratios above, desense should take about
+10 CPU-min at ff_cold instead of 15.2, and nic_running about 7.3 at tt and 8 at ff_cold instead
+of 9.7 and 10.8. At the slow corners both benches save less than a tenth. rx_1g stays at about
+7 at tt and 9.4 at ff_cold. The whole run should fall from 150 to 165 single-thread minutes to
+about 133 to 148.
