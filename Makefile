@@ -16,8 +16,17 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
+# The configurations run side by side, because the core's DRC and LVS run on one thread
 check: test extracted
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/$$name.log; \
+		[ "$$(cat build/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/npath_core.py
@@ -32,7 +41,7 @@ layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/png.py
 
 # Main figures of the receiver at tt, from the schematic
-figures: deps
+figures: deps extracted
 	$(SIGNOFF) sim $(CONFIG) rx_1g --corner tt
 	$(SIGNOFF) sim $(CONFIG) rx_300m --corner tt
 
@@ -45,10 +54,10 @@ bench-times:
 # Runs outside CI, three ngspice runs at a time
 SWEEP_JOBS ?= 3
 
-crossed-corners: deps
+crossed-corners: deps extracted
 	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossed.toml
 
-rx-mismatch: deps
+rx-mismatch: deps extracted
 	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/rx_mismatch.toml
 
 divider-start: deps
