@@ -102,18 +102,19 @@ expected.
 
 | Cell | File | Ports | Contents |
 | --- | --- | --- | --- |
-| npath_rx | cells/npath_rx.spice | RFIN CLK2X IOUTP IOUTN QOUTP QOUTN VDD VSS | C_ac (100 pF), npath_core, lo_gen, two tia, bias, wire loads |
-| npath_core | cells/npath_core.spice | RF LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VBB IB_NIC_I IB_NIC_Q VDD VSS | mixer and two nic, the part to be drawn |
+| npath_rx | cells/npath_rx.spice | RFIN CLK2X IOUTP IOUTN QOUTP QOUTN VDD VSS | C_ac (100 pF), npath_core, lo_gen, two tia, bias, wire loads outside the core |
+| npath_core | cells/npath_core.spice | RF LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VBB IB_NIC_I IB_NIC_Q VDD VSS | mixer and two nic, drawn by layout/npath_core.py (doc/layout.md) |
 | lo_gen | cells/lo_gen.spice | CLK2X LO0 LO90 LO180 LO270 VDD VSS | clock buffer, divide-by-two of two static latches, four AND gates with tapered drivers |
 | mixer | cells/mixer.spice | RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS | four 160 um NMOS switches and four 130 pF shunt capacitors |
 | nic | cells/nic.spice | P N VBB IBIAS VDD VSS | nic_core (pair, Cs 38 pF, Rz 30 Ohm as eight units, tails, sinks) and nic_cm (CM amplifier) |
 | tia | cells/tia.spice | INP INN OUTP OUTN VOCM IBIAS VDD VSS | tia_ota (two-stage Miller OTA), tia_cmfb, tia_fb (R_F 2.5 kOhm, C_F 24 pF) |
-| bias | cells/bias.spice | VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM | constant-gm and flat-current cores with start-up, current outputs, VBB and the VOCM buffer |
+| bias | cells/bias.spice | VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM | bias_ref (constant-gm and flat-current cores with start-up, current outputs, VBB) and vocm_buffer |
 
 npath_rx_nodes in cells/npath_rx.spice is the same receiver with its baseband nodes brought
 out, for the kick testbenches. benches/rx_probed.spice wires the same receiver from the parts
-of nic and tia, with Tian probes between them and ammeters in the bias lines. Its wiring
-must be kept equal to npath_rx_nodes.
+of nic, tia and bias, with Tian probes between them and ammeters in the bias lines. Its wiring
+must be kept equal to npath_rx_nodes (tests/test_netlists.py checks it). It uses the
+schematic of the mixer and the NICs, so loops and bias_startup do not read the drawn core.
 
 ## Design notes
 
@@ -158,6 +159,22 @@ otherwise.
   point, because gmin stepping leaves the latches at their metastable midpoint
   (doc/failures/divider_metastable_op.md). It fails unless exactly one LO phase is high in
   each state.
+- The VOCM buffer's loop is broken between its divider tap and its input pair, which are
+  separate ports of vocm_buffer and joined inside bias. Its Miller loop stays closed, and
+  both TIAs' CMFB reference dividers load VOCM as in the receiver. In the loops run at tt
+  (`signoff sim`, schematic) the loop gain is 37.5 dB at DC and crosses unity near 5 MHz.
+- Magic extracts the core one gate finger at a time (912 MOS devices), and rx_1g did not
+  finish in 20 minutes on that netlist. tools/merge_fingers.py merges fingers that share
+  their nets and width into multi-finger devices and keeps every coupling capacitor, and
+  signoff matches the merged netlist against the schematic in the same run
+  (doc/failures/finger_extraction_time.md).
+- The RF route and the baseband node routes are drawn in the core, so their estimated loads
+  (Cw_rf, Cw_bb*) have left cells/npath_rx.spice. The LO routes between lo_gen and the core,
+  the TIA outputs and C_ac's bottom plate keep theirs.
+- desense and nic_running set chgtol = 1e-13, ten times the default, which removes about a
+  quarter of their Newton iterations. Their tt figures moved by at most 0.021 dB
+  (doc/bench_speed.md). rx_1g and rx_300m keep the default, because their S11 moved by
+  0.065 dB with it.
 
 ## Testbenches
 
@@ -166,11 +183,12 @@ otherwise.
 | rx_1g | benches/rx_1g.sp | transient, LO 1.0 GHz, tones at +5 and +40 MHz (-40 dBm each) | gain_db, rejection_db, s11_db, irr_db, power_mw, node_gain_db, node_rejection_db |
 | rx_300m | benches/rx_300m.sp | transient, LO 0.3 GHz, tone at +5 MHz | gain_db, s11_db, node_gain_db |
 | desense | benches/desense.sp | two transients, without and with a -8 dBm blocker at +40 MHz | gain_db, gain_blocked_db, gain_drop_db |
-| loops | benches/loops.sp (from tools/make_loops_deck.py) | AC by Tian's method, clock held, all four divider states | pm_tia_dm_deg, pm_tia_cm_deg, pm_nic_cm_deg |
+| loops | benches/loops.sp (from tools/make_loops_deck.py) | AC by Tian's method, clock held, all four divider states | pm_tia_dm_deg, pm_tia_cm_deg, pm_nic_cm_deg, pm_vocm_deg |
 | nic_stopped | benches/nic_stopped.sp | transient, clock held, differential kick | decay_db, offset_i_mv, offset_q_mv |
 | nic_running | benches/nic_running.sp | transient, LO 1.0 GHz, differential kick | decay_db |
 | bias_startup | benches/bias_startup.sp | transient, supply ramp from 0 V in 10 us, 20 us past it | settle_us, final VBB, VOCM and the four currents |
 | noise | benches/noise.sp | .noise, switches held on | nf_db (estimate), nf_lti_db, each block's share of the output noise |
+| core_kick | benches/core_kick.sp (signoff/npath_core.toml) | transient, clock held, differential kick, lo_gen, tia and bias as schematics around the extracted core | decay_db |
 
 The benches feed the receiver from a 50 Ohm port, clock it at twice the LO through 50 Ohm
 with 30 ps edges, and load every TIA output with the ADC model (100 Ohm rppd in series with

@@ -9,6 +9,9 @@ targets outside CI, because together they take longer than the 30 minutes CI aim
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45.
 None is from an extracted layout or from the model.
+The core has been drawn since. sweeps/crossed.toml and sweeps/rx_mismatch.toml now list the
+extracted core as the sign-off configuration does, so their make targets read it, but the
+figures below were not rerun on it.
 
 ## Crossed corners
 
@@ -36,6 +39,7 @@ machine. The time-out is now 30 minutes, and loops at ss_cold_low_bcs took 635 s
 | TIA differential phase margin (deg) | >= 55 | 91.0 (a) | 72.5 | 83.4 | 82.3 | 81.2 |
 | TIA common-mode phase margin (deg) | >= 55 | 81.3 (a) | 79.3 | 82.1 | 81.4 | 81.1 |
 | NIC common-mode phase margin (deg) | >= 55 | none, loop gain 0.85 | 127.3 | 111.5 | 119.7 | 116.4 |
+| VOCM buffer phase margin (deg) | >= 55 | 83.1 (b) | 79.0 (b) | 82.0 (b) | 81.4 (b) | 81.6 (b) |
 | Kick decay, clock held (dB) | >= 20 | 38.9 | 52.5 | 36.5 | 45.2 | 45.3 |
 | Bias start-up (us) | <= 10 | 0 | 30, missed | 0 | 0 | 0 |
 | Power, 2 GHz clock (mW) | | 11.57 | 11.46 | 14.08 | 13.86 | 13.10 |
@@ -47,6 +51,13 @@ machine. The time-out is now 30 minutes, and loops at ss_cold_low_bcs took 635 s
 margin either, and signoff counts all three loops rows as having no value there. The two TIA
 margins were read from the same records with `python3 -m meas.figures loops --loops
 tia_dm,tia_cm`, with SIGNOFF_DIR set to the run folder and SIGNOFF_VDD=1.08.
+
+(b) The VOCM buffer row was added to sweeps/crossed.toml after the whole run. Its figures
+come from `signoff sim sweeps/crossed.toml loops --corner CORNER` at each crossed corner on
+commit b60a2d0 (schematic with estimated wire loads, as above). At ff_hot_low the post script
+again stopped on the NIC CM loop, and the VOCM margin was read from the same records with
+`--loops tia_dm,tia_cm --shared-loops vocm`. The other loops of those runs repeated the
+whole run's figures.
 
 The receiver does its job at every crossed corner. Gain, rejection, S11 and the image
 rejection hold with margin, and the lowest image rejection (36.5 dB at ss_cold_low_bcs) is
