@@ -57,7 +57,13 @@ IPDQN 0 OTQN dc 0 ac {((sel==4)-(sel==2))*(inj==2)}
 VAMTQ RTQ IB_TIA_Q dc 0
 
 * WIRE LOADS
+* The mixer and the NICs are schematics here, so the core keeps its estimated route loads
 Cw_acplate RFIN VSS 0.47p
+Cw_rf RF VSS 15f
+Cw_bbip BBI_P VSS 30f
+Cw_bbin BBI_N VSS 30f
+Cw_bbqp BBQ_P VSS 30f
+Cw_bbqn BBQ_N VSS 30f
 Cw_lo0 LO0 VSS 20f
 Cw_lo90 LO90 VSS 20f
 Cw_lo180 LO180 VSS 20f

@@ -18,6 +18,9 @@ def test_probed_receiver_keeps_the_product_wiring():
     assert len(shared) == 11
     for line in shared:
         assert line in probed, f"{' '.join(line)} differs in rx_probed"
+    # the drawn core carries its own routes, the probed receiver's schematic core their estimate
+    core_loads = {line[0] for line in probed if line[0].startswith("Cw_")} - {line[0] for line in shared}
+    assert core_loads == {"Cw_rf", "Cw_bbip", "Cw_bbin", "Cw_bbqp", "Cw_bbqn"}
 
 
 def test_probed_receiver_uses_the_mixer_and_core_wiring():
