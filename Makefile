@@ -45,7 +45,9 @@ figures: deps extracted
 	$(SIGNOFF) sim $(CONFIG) rx_1g --corner tt
 	$(SIGNOFF) sim $(CONFIG) rx_300m --corner tt
 
-nic-share:
+# The NIC's share is taken on the schematic core, whose nic_core can be edited
+nic-share: deps
+	$(SIGNOFF) sim $(CONFIG) rx_1g --corner tt --schematic
 	$(PYTHON) tools/nic_share.py --corner tt
 
 bench-times:

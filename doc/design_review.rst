@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reading it against the requirements
 and working each case through with numbers. A second review of the fixed plan found four more
 cases. The tables give each failing case in short, its severity, the fix or the reason for
-none, and the run that now covers it. "Met" and "missed" name the last whole sign-off run
-(the sign-off run of commit 845d162), on the schematic with estimated wire loads. No finding is covered by an
-extracted layout yet. The core is now drawn (doc/layout.md), and the receiver benches read it.
+none, and the run that now covers it. In the first two tables "met" and "missed" name the
+sign-off run of commit 845d162, on the schematic with estimated wire loads, except where a
+row names another run. The core has been drawn since (doc/layout.md), and the third table
+names the whole sign-off run that reads it extracted.
 
 First review
 ------------
@@ -129,12 +130,75 @@ Second review
      - The core is drawn. signoff/npath_rx.toml lists it with its layout, so rx_1g, rx_300m,
        desense, nic_stopped and nic_running simulate the core extracted in the same run and
        fail without its GDS.
-     - Rows gain_1g, rejection, s11_1g, s11_300m and desense, once a whole sign-off run
-       reads the extracted core. A single rx_1g run at ss_hot on it gave S11 -9.11 dB
-       (doc/layout.md).
+     - Rows gain_1g, gain_300m, rejection, s11_1g, s11_300m and desense on the extracted
+       core. Met in the sign-off run of RUNREF: EXTRACTEDSUMMARY
    * - 4
      - The plan's TIA values give about 36 degrees of differential margin.
      - high
      - Rebalanced before sizing: C_F 24 pF, f_u 25 MHz, C_sh 130 pF, Cs 38 pF (66 degrees in
        the LTI model with an ideal OTA).
      - Row tia_pm_dm at every corner. Met: 78.0 degrees worst (ss_cold).
+
+Review of the first receiver
+----------------------------
+
+The netlists, testbenches and records of the first receiver were read, and its whole CI was
+run again on a clean clone. These findings came with the drawn core. "Met" names the whole
+sign-off run of RUNREF, whose rx_1g, rx_300m, desense, nic_stopped and nic_running read the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The VOCM buffer in bias is a Miller-compensated amplifier (0.6 pF, 5 kOhm zero
+       resistor) that drives both CMFB reference dividers, and no testbench breaks its loop.
+     - high
+     - bias is split into bias_ref and vocm_buffer, whose divider tap and input pair are
+       separate ports joined in bias. The loops testbench breaks the loop between them by
+       Tian's method, with both TIAs' CMFB dividers on VOCM and the Miller loop closed.
+     - Row vocm_pm at every corner. Met: VOCMWORST. At the crossed corners 79.0 to 83.1
+       degrees (doc/corners.md, schematic).
+   * - 13
+     - Every testbench forces the divider's state, and the two latches are symmetric, so a
+       supply ramp with the clock running could sit at the metastable point.
+     - medium
+     - lo_gen loading the mixer, with the 2 GHz clock running from 0 V and no initial state,
+       over a 1 us supply ramp at ss_cold and at tt with two fixed-seed mismatch samples,
+       and over a 3 us ramp at ss_cold. The four phases ran in order and without overlap
+       from a supply of 0.94 to 1.00 V, before the supply settled, so the divider needs no
+       start circuit.
+     - `make divider-start`, outside CI, recorded in doc/corners.md. Without mismatch only
+       numerical error breaks the symmetry, so the run shows that ngspice does not hold the
+       divider, not how a chip leaves the metastable point.
+   * - 14
+     - CI took 26.0 and 29.5 minutes on 8 cores before DRC, LVS, extraction and the core's
+       own configuration were added.
+     - high
+     - desense and nic_running set chgtol = 1e-13, which saves about a quarter of their
+       Newton iterations and moved their tt figures by at most 0.021 dB
+       (doc/bench_speed.md). The core's extraction has its gate fingers merged, and the two
+       configurations are signed off side by side.
+     - The CI log's timing. CITIME
+   * - 15
+     - S11 at ss_hot had 1.1 dB of margin on the schematic with 15 fF of estimated RF wiring,
+       and the drawn switch drains and routes add to that directly.
+     - high
+     - The RF net was drawn within its 150 fF budget. Each finger's Metal2 and Metal3 reach
+       only its own half of the channel, which took the RF wiring from 303 fF in the first
+       draw to 100 fF, 85 fF over the estimate (doc/layout.md).
+     - Rows s11_1g and s11_300m on the extracted core. Met: S11WORST.
+   * - 16
+     - The image rejection rests on a duty trim of the clock buffer, and rx_1g was never run
+       with mismatch.
+     - medium
+     - rx_1g at tt with the 8 fixed seeds of the locked mismatch rows gave 37.5 to 53.7 dB,
+       at least 12 dB over the row, so lo_gen was not changed.
+     - `make rx-mismatch`, outside CI, recorded in doc/corners.md (schematic). Rows
+       function_tt and function on the extracted core. Met: IRRWORST.

@@ -19,11 +19,14 @@ POST = ["--lo", "1e9", "--offsets", "5e6,40e6", "--emf", "6.325e-3",
 
 
 def source_run(corner):
+    # the drawn core is extracted flat, so only a run on the schematic core has a nic_core to edit
     for config in ("npath_rx", "npath_rx.sim.rx_1g"):
         folder = ROOT / "build" / "signoff" / config / "spec" / "rx_1g" / corner
-        if (folder / "rx.txt").is_file():
+        cells = folder / "cells.spice"
+        if (folder / "rx.txt").is_file() and cells.is_file() and ".subckt nic_core" in cells.read_text().lower():
             return folder
-    sys.exit(f"nic_share: no rx_1g run at {corner}; run 'signoff sim signoff/npath_rx.toml rx_1g --corner {corner}' first")
+    sys.exit(f"nic_share: no rx_1g run on the schematic core at {corner}; run "
+             f"'signoff sim signoff/npath_rx.toml rx_1g --corner {corner} --schematic' first")
 
 
 def figures(folder):
