@@ -131,7 +131,7 @@ Second review
        desense, nic_stopped and nic_running simulate the core extracted in the same run and
        fail without its GDS.
      - Rows gain_1g, gain_300m, rejection, s11_1g, s11_300m and desense on the extracted
-       core. Met in the sign-off run of RUNREF: EXTRACTEDSUMMARY
+       core. Met in the sign-off run of commit 34ccce9 (.ci/run on a clean clone): gain 16.00 dB worst at 1 GHz (ss_hot), rejection 22.37 dB worst (ff_cold), S11 -9.11 dB worst at 1 GHz (ss_hot) and -11.67 dB at 0.3 GHz, gain drop 0.18 dB worst (ss_cold).
    * - 4
      - The plan's TIA values give about 36 degrees of differential margin.
      - high
@@ -144,7 +144,7 @@ Review of the first receiver
 
 The netlists, testbenches and records of the first receiver were read, and its whole CI was
 run again on a clean clone. These findings came with the drawn core. "Met" names the whole
-sign-off run of RUNREF, whose rx_1g, rx_300m, desense, nic_stopped and nic_running read the
+sign-off run of commit 34ccce9 (.ci/run on a clean clone), whose rx_1g, rx_300m, desense, nic_stopped and nic_running read the
 extracted core.
 
 .. list-table::
@@ -163,7 +163,7 @@ extracted core.
      - bias is split into bias_ref and vocm_buffer, whose divider tap and input pair are
        separate ports joined in bias. The loops testbench breaks the loop between them by
        Tian's method, with both TIAs' CMFB dividers on VOCM and the Miller loop closed.
-     - Row vocm_pm at every corner. Met: VOCMWORST. At the crossed corners 79.0 to 83.1
+     - Row vocm_pm at every corner. Met: 78.6 degrees worst (ff_cold, schematic). At the crossed corners 79.0 to 83.1
        degrees (doc/corners.md, schematic).
    * - 13
      - Every testbench forces the divider's state, and the two latches are symmetric, so a
@@ -185,7 +185,7 @@ extracted core.
        Newton iterations and moved their tt figures by at most 0.021 dB
        (doc/bench_speed.md). The core's extraction has its gate fingers merged, and the two
        configurations are signed off side by side.
-     - The CI log's timing. CITIME
+     - The CI log's timing. Met: 1370 s (22.8 min) on 8 cores from the pip install to the last verdict, 134.3 single-thread minutes in 55 ngspice runs.
    * - 15
      - S11 at ss_hot had 1.1 dB of margin on the schematic with 15 fF of estimated RF wiring,
        and the drawn switch drains and routes add to that directly.
@@ -193,7 +193,7 @@ extracted core.
      - The RF net was drawn within its 150 fF budget. Each finger's Metal2 and Metal3 reach
        only its own half of the channel, which took the RF wiring from 303 fF in the first
        draw to 100 fF, 85 fF over the estimate (doc/layout.md).
-     - Rows s11_1g and s11_300m on the extracted core. Met: S11WORST.
+     - Rows s11_1g and s11_300m on the extracted core. Met: -9.11 dB at 1 GHz and -11.67 dB at 0.3 GHz, both worst at ss_hot.
    * - 16
      - The image rejection rests on a duty trim of the clock buffer, and rx_1g was never run
        with mismatch.
@@ -201,4 +201,4 @@ extracted core.
      - rx_1g at tt with the 8 fixed seeds of the locked mismatch rows gave 37.5 to 53.7 dB,
        at least 12 dB over the row, so lo_gen was not changed.
      - `make rx-mismatch`, outside CI, recorded in doc/corners.md (schematic). Rows
-       function_tt and function on the extracted core. Met: IRRWORST.
+       function_tt and function on the extracted core. Met: 38.8 dB worst (ss_cold), 47.4 dB at tt.

@@ -30,62 +30,95 @@ RFIN --C_ac--+-----------------+   +--v------------------------------- npath_cor
 
 ## Results
 
-Every figure below is from one whole sign-off run (`make check`, which runs
-`signoff run signoff/npath_rx.toml`) on commit 845d162, on the schematic with
-estimated wire loads. None is from an extracted layout or from the model, which do not exist
-yet. The mismatch rows use 8 fixed-seed samples at tt.
+Every figure below is from one whole run of `.ci/run` on a clean clone of commit 34ccce9,
+with an empty HOME (`make check`, which signs off signoff/npath_rx.toml and
+signoff/npath_core.toml). Both verdicts were SIGNOFF OPEN. The Netlist column says what was
+simulated. "Extracted" means the drawn core (mixer and both NICs) extracted with its wiring
+capacitance, and lo_gen, the TIAs and bias as schematics with estimated wire loads.
+"Schematic" means the whole receiver as schematics with estimated wire loads (the loops and
+bias_startup testbenches wire the blocks' own parts with probes between them). No figure
+comes from the model, which does not exist yet. The mismatch rows use 8 fixed-seed samples
+at tt.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-| --- | --- | --- | --- | --- | --- | --- |
-| Gain, LO 1.0 GHz (dB) | >= 10 | 18.26 | 15.94 | 16.91 | 19.82 | met |
-| Gain, LO 0.3 GHz (dB) | >= 10 | 18.57 | 16.61 | 17.72 | 20.15 | met |
-| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.52 | 24.59 | 25.12 | 22.36 | met |
-| S11, LO 1.0 GHz (dB) | <= -8 | -11.87 | -9.13 | -9.48 | -12.72 | met |
-| S11, LO 0.3 GHz (dB) | <= -8 | -13.70 | -11.70 | -12.83 | -13.21 | met |
-| Gain drop with a -8 dBm blocker (dB) | <= 1 | -0.06 | 0.11 | 0.21 | -0.04 | met |
-| TIA differential phase margin (deg) | >= 55 | 81.8 | 82.5 | 78.0 | 81.8 | met |
-| TIA common-mode phase margin (deg) | >= 55 | 81.3 | 82.4 | 82.1 | 79.5 | met |
-| NIC common-mode phase margin (deg) | >= 55 | 116.9 | 151.8 | 119.6 | 111.2 | met |
-| Power, 2 GHz clock (mW) | <= 20 | 13.47 | | | | met |
-| Image rejection (dB) | >= 25 | 51.9 | 40.4 | 37.5 | 38.6 | met |
-| Kick decay, clock held (dB) | >= 20 | 45.3 | 33.2 | 38.0 | 56.9 | met |
-| Kick decay, LO running (dB) | >= 20 | 38.8 | 35.2 | 36.3 | 43.2 | met |
-| Kick decay, clock held, mismatch (dB) | >= 20 | 44.6 to 45.5 | | | | met |
-| I output offset, mean +- 3 sigma (mV) | within +-200 | -74.7 to 78.5 | | | | met |
-| Q output offset, mean +- 3 sigma (mV) | within +-200 | -74.2 to 78.4 | | | | met |
-| Bias start-up (us) | <= 10 | 0 | 0 | 0.45 | 0 | met |
-| Bias start-up, mismatch (us) | <= 10 | 0 in all 8 | | | | met |
-| Model against transistors (dB) | <= 1 | | | | | pending, no model yet |
-| Noise figure, estimate (dB) | stretch <= 9 | 20.2 | 20.4 | 20.2 | 20.1 | missed (stretch) |
-| Out-of-band IIP3 (dBm) | stretch >= 15 | | | | | no model yet |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 18.29 | 16.00 | 17.04 | 19.84 | extracted | met |
+| Gain, LO 0.3 GHz (dB) | >= 10 | 18.58 | 16.62 | 17.73 | 20.14 | extracted | met |
+| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.53 | 24.52 | 25.04 | 22.37 | extracted | met |
+| S11, LO 1.0 GHz (dB) | <= -8 | -11.81 | -9.11 | -9.59 | -12.54 | extracted | met |
+| S11, LO 0.3 GHz (dB) | <= -8 | -13.62 | -11.67 | -12.77 | -13.18 | extracted | met |
+| Gain drop with a -8 dBm blocker (dB) | <= 1 | -0.06 | 0.09 | 0.18 | 0.04 | extracted | met |
+| TIA differential phase margin (deg) | >= 55 | 81.7 | 82.5 | 77.9 | 81.8 | schematic | met |
+| TIA common-mode phase margin (deg) | >= 55 | 81.3 | 82.4 | 82.1 | 79.5 | schematic | met |
+| NIC common-mode phase margin (deg) | >= 55 | 116.9 | 151.8 | 119.6 | 111.2 | schematic | met |
+| VOCM buffer phase margin (deg) | >= 55 | 81.5 | 83.8 | 82.1 | 78.6 | schematic | met |
+| Power, 2 GHz clock (mW) | <= 20 | 13.21 | | | | extracted | met |
+| Image rejection (dB) | >= 25 | 47.4 | 40.6 | 38.8 | 49.3 | extracted | met |
+| Kick decay, clock held (dB) | >= 20 | 45.3 | 33.2 | 38.1 | 56.9 | extracted | met |
+| Kick decay, LO running (dB) | >= 20 | 38.8 | 35.2 | 36.3 | 43.3 | extracted | met |
+| Kick decay, clock held, mismatch (dB) | >= 20 | 44.8 to 45.6 | | | | extracted | met |
+| I output offset, mean +- 3 sigma (mV) | within +-200 | -46.9 to 51.3 | | | | extracted | met |
+| Q output offset, mean +- 3 sigma (mV) | within +-200 | -45.9 to 69.9 | | | | extracted | met |
+| Bias start-up (us) | <= 10 | 0 | 0 | 0.45 | 0 | schematic | met |
+| Bias start-up, mismatch (us) | <= 10 | 0 in all 8 | | | | schematic | met |
+| Model against transistors (dB) | <= 1 | | | | | | pending, no model yet |
+| Noise figure, estimate (dB) | stretch <= 9 | 20.18 | 20.45 | 20.20 | 20.11 | extracted | missed (stretch) |
+| Out-of-band IIP3 (dBm) | stretch >= 15 | | | | | | no model yet |
+| Core kick decay, clock held (dB) | >= 20 (core's own row) | 45.3 | 33.2 | | 56.9 | extracted | met |
 
 A start-up time of 0 means that every bias output was within 5% of its final value before
-the supply reached 90% of vdd. The run's last signoff line was SIGNOFF OPEN: every failed
-item is in signoff/pending.
+the supply reached 90% of vdd. The core's configuration runs at tt, ss_hot and ff_cold only.
+Its DRC is clean but for the kit's recommended total MIM area per chip (rule MIM.gR), which
+the core exceeds with 396,154 um^2 against 174,800 um^2, and which is listed in
+signoff/pending. Its LVS matches, and the planted layout fault is caught by LVS.
+
+Against the last schematic run (commit 845d162), the extracted core moves gain, rejection and
+S11 by 0.18 dB at most (S11 at ff_cold), and the tightest row, S11 at ss_hot, by 0.02 dB. The
+image rejection moves both ways, from 51.9 to 47.4 dB at tt and from 38.6 to 49.3 dB at
+ff_cold, and keeps at least 13.8 dB of margin. Its cause was not traced. doc/layout.md has
+the core's floorplan, matching and RF budget.
+
+![npath_core layout](doc/npath_core.png)
+
+## Corners outside sign-off
+
+The crossed corners of the specification's ranges, rx_1g under mismatch and the divider's
+start from power-up were run outside CI on the schematic (doc/corners.md). The receiver does
+its job at every crossed corner, the image rejection stays at or above 37.5 dB over the 8
+mismatch seeds, and the divider runs in order from a 0.94 to 1.00 V supply before the supply
+settles. Two crossed-corner cases are open and listed in signoff/pending:
+
+- At ff MOS, 1.08 V and 125 C the NIC common-mode loop has 0.85 of loop gain at DC, so it
+  has no unity crossing and no phase margin can be given. The sinks sit at the edge of triode
+  there (doc/failures/nic_cm_gain_hot.md).
+- At ss MOS with bcs resistors and capacitors, 1.08 V and -40 C, VBB and VOCM settle 13% high,
+  outside their 10% design windows, so bias_startup reads the whole run
+  (doc/failures/vbb_crossed_corner.md).
 
 ## Error budget
 
-All figures in this section are from the schematic at tt. Gain, rejection and the noise split
-come from the rx_1g and noise runs of the sign-off run above, whose post scripts also read the
-differential I nodes (node_gain_db, node_rejection_db) and integrate each device's output
-noise from 4 to 6 MHz. The NIC share comes from `make nic-share` at tt, which runs rx_1g
-again with Cs left out of a copy of nic_core, so that the NIC keeps its bias and its CM loop
-but synthesizes no negative RC.
+All figures in this section are at tt. Gain, rejection and the noise split come from the
+rx_1g and noise runs of the sign-off run above, on the extracted core, whose post scripts also
+read the differential I nodes (node_gain_db, node_rejection_db) and integrate each device's
+output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on the schematic of
+commit 845d162, which runs rx_1g again with Cs left out of a copy of nic_core, so that the
+NIC keeps its bias and its CM loop but synthesizes no negative RC. It was not run again on
+the extracted core, whose devices have no nic_core to edit.
 
 | Quantity | Source to node | NIC share of it | TIA, node to output | Receiver |
 | --- | --- | --- | --- | --- |
-| Gain at LO + 5 MHz, dB | 4.02 | +0.70 | 14.24 | 18.26 |
-| Rejection of LO + 40 MHz, dB | 10.28 | -1.29 | 13.24 | 23.52 |
-| S11 at LO + 5 MHz, dB | | -3.16 | | -11.87 |
+| Gain at LO + 5 MHz, dB | 4.07 | +0.70 | 14.22 | 18.29 |
+| Rejection of LO + 40 MHz, dB | 10.29 | -1.29 | 13.24 | 23.53 |
+| S11 at LO + 5 MHz, dB | | -3.16 | | -11.81 |
 
 | Block | Share of output noise power, tt |
 | --- | --- |
 | tia (input pair, its loads and degeneration) | 88.0% |
-| nic (tails and sinks) | 10.9% |
+| core (NIC tails and sinks, extracted) | 10.9% |
 | source (R_s over gamma) | 1.0% |
-| held-on switches, mixer, bias, ADC load | under 0.1% |
+| held-on switches, bias, ADC load | under 0.1% |
 
-The noise figure estimate is 20.2 dB at tt (LTI part 19.3 dB plus 0.91 dB of harmonic
+The noise figure estimate is 20.18 dB at tt (LTI part 19.3 dB plus 0.91 dB of harmonic
 folding). The TIA dominates because its input pair is degenerated for linearity and carries
 only 40 uA per side, so its input-referred noise is several times that of the 247 Ohm source
 equivalent. The stretch row (9 dB) is far off, and a quieter TIA input stage is the first
@@ -202,40 +235,70 @@ subtracted, so ringing that does not decay is not cancelled against a copy of it
 
 ## Sign-off and tests
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice 45
-with the IHP SG13G2 kit under PDK_ROOT. signoff runs every bench at the four corners of the
-specification (tt, ss_hot, ss_cold, ff_cold), with 8 fixed-seed mismatch samples at tt on
-nic_stopped and bias_startup, plants the fault in tests/faults/, and holds each figure to the
-locked limits in signoff/npath_rx.limits.toml. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
+KLayout and the IHP SG13G2 kit under PDK_ROOT. Two configurations are signed off:
+
+- signoff/npath_rx.toml runs every receiver bench at the four corners of the specification
+  (tt, ss_hot, ss_cold, ff_cold), with 8 fixed-seed mismatch samples at tt on nic_stopped and
+  bias_startup, plants the VOCM fault, and holds each figure to the locked limits in
+  signoff/npath_rx.limits.toml.
+- signoff/npath_core.toml checks the drawn core: the kit's DRC, LVS by Magic and netgen,
+  capacitance extraction, the clock-held kick decay of core_kick at tt, ss_hot and ff_cold,
+  and the planted layout fault, which LVS must catch.
+
+The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending. signoff's own tables say
+"met on the schematic" for the receiver rows, because their benches hold schematic blocks
+too. rx_1g, rx_300m, desense, nic_stopped, nic_running and noise read the extracted core, as
+the cells file of every such run says ("npath_core, extracted by the project").
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 | --- | --- |
-| `make figures` | prints the main figures of the receiver at tt (rx_1g and rx_300m) |
-| `make check` | runs the tests (pytest on the meas package), draws and extracts the core, then `signoff run signoff/npath_core.toml` and `signoff run signoff/npath_rx.toml` |
-| `make layout-png` | draws the core and redraws doc/npath_core.png |
+| `make figures` | draws and extracts the core, then prints the main figures of the receiver at tt (rx_1g and rx_300m) |
+| `make check` | runs the tests (pytest on the meas package), draws and extracts the core, then runs `signoff run` on both configurations side by side |
 
-`make check` is the test command that .ci/run calls. `make crossed-corners`, `make rx-mismatch`
-and `make divider-start` run the crossed corners, rx_1g under mismatch and the divider's
-start from power-up outside CI, and doc/corners.md records their figures. `make bench-times` prints the time that
-every ngspice run of the last sign-off run reports.
+`make check` is the test command that .ci/run calls. Other targets:
 
-The sign-off run above took 1560 s of wall time on 8 cores (26.0 min), and its 52 ngspice runs
-add up to 150.5 min of single-thread time as ngspice reports it. The longest single runs are
-desense at ff_cold (15.2 min, two transients), nic_running at ff_cold (10.8 min) and at tt
-(9.7 min), and rx_1g at ff_cold (9.4 min). A second whole run of the same netlists, on commit
-0edc2e3, took 1767 s (29.5 min) and 164.6 single-thread minutes with the same figures, so the
-margin to 30 minutes on 8 cores is small.
+| Command | What it does |
+| --- | --- |
+| `make layout` | writes build/gds/npath_core.gds |
+| `make extracted` | extracts the core and merges its gate fingers into build/extracted/npath_core_merged.spice |
+| `make layout-png` | redraws doc/npath_core.png |
+| `make crossed-corners`, `make rx-mismatch`, `make divider-start` | the crossed corners, rx_1g under mismatch and the divider's start from power-up, outside CI (doc/corners.md) |
+| `make nic-share` | the NIC's share of gain, rejection and S11 at tt, on the schematic core |
+| `make bench-times` | the time that each ngspice run of the last sign-off run reports |
 
-## Planted fault
+The sign-off run above took 1370 s of wall time on 8 cores (22.8 min), from the pip install
+to the last verdict, with the tests, the core's drawing, extraction, DRC and LVS, and both
+configurations side by side. Its 55 ngspice runs add up to 134.3 min of single-thread time as
+ngspice reports it. CPU minutes of each receiver bench, one thread:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- |
+| desense (two transients) | 10.8 | 10.1 | 10.6 | 11.4 |
+| rx_1g | 7.5 | 5.6 | 6.3 | 8.6 |
+| nic_running | 8.3 | 7.7 | 8.5 | 8.0 |
+| rx_300m | 3.7 | 3.6 | 3.9 | 4.3 |
+| loops | 1.5 | 1.2 | 8.3 | 1.6 |
+| bias_startup | 0.1 (0.8 for the 8 samples) | 0.1 | 0.1 | 0.1 |
+| nic_stopped | 0.0 (0.4 for the 8 samples) | 0.1 | 0.1 | 0.1 |
+| noise | 0.0 | 0.0 | 0.0 | 0.0 |
+| core_kick (npath_core) | 0.1 | 0.1 | | 0.1 |
+
+The planted VOCM fault reran bias_startup at the four corners in 0.4 min. loops at ss_cold
+spends most of its time in the transient operating points of the four held divider states.
+
+## Planted faults
 
 | Fault | Patch | Must fail |
 | --- | --- | --- |
 | VOCM feedback divider legs swapped in bias | tests/faults/vocm_divider_swapped.patch | bias_startup (VOCM leaves its window) |
 | Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
+
+In the sign-off run of commit 34ccce9 both were caught: the VOCM fault failed bias_startup,
+and the pair pattern failed LVS of the core.
 
 ## References
 

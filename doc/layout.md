@@ -175,6 +175,6 @@ The two `--schematic` runs took no less time than the extracted ones on the same
 (whose load from other work varied), so rx_1g and rx_300m show no time cost of the extracted
 core.
 desense at ff_cold took 15.2 min on the schematic in the sign-off run of commit 845d162 and
-27.3 min on the extracted core here, close to its 30-minute limit. No schematic run of it was
-made under the same load, and whether a whole sign-off run keeps it inside the limit was not
-tried.
+27.3 min on the extracted core here, on a machine busy with other runs and before desense
+took its larger charge tolerance (doc/bench_speed.md). In the whole sign-off run of commit
+34ccce9 (README) it took 11.4 min on the extracted core.
