@@ -100,16 +100,16 @@ settles. Two crossed-corner cases are open and listed in signoff/pending:
 All figures in this section are at tt. Gain, rejection and the noise split come from the
 rx_1g and noise runs of the sign-off run above, on the extracted core, whose post scripts also
 read the differential I nodes (node_gain_db, node_rejection_db) and integrate each device's
-output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on the schematic of
-commit 845d162, which runs rx_1g again with Cs left out of a copy of nic_core, so that the
-NIC keeps its bias and its CM loop but synthesizes no negative RC. It was not run again on
-the extracted core, whose devices have no nic_core to edit.
+output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on commit 60e9e02,
+which runs rx_1g on the schematic core and again with Cs left out of a copy of nic_core, so
+that the NIC keeps its bias and its CM loop but synthesizes no negative RC. It is a schematic
+figure, because the extracted core has no nic_core to edit.
 
 | Quantity | Source to node | NIC share of it | TIA, node to output | Receiver |
 | --- | --- | --- | --- | --- |
 | Gain at LO + 5 MHz, dB | 4.07 | +0.70 | 14.22 | 18.29 |
 | Rejection of LO + 40 MHz, dB | 10.29 | -1.29 | 13.24 | 23.53 |
-| S11 at LO + 5 MHz, dB | | -3.16 | | -11.81 |
+| S11 at LO + 5 MHz, dB | | -3.20 | | -11.81 |
 
 | Block | Share of output noise power, tt |
 | --- | --- |
@@ -124,7 +124,7 @@ only 40 uA per side, so its input-referred noise is several times that of the 24
 equivalent. The stretch row (9 dB) is far off, and a quieter TIA input stage is the first
 step towards it.
 
-The NIC adds 0.70 dB of gain and improves S11 by 3.16 dB, but it takes
+The NIC adds 0.70 dB of gain and improves S11 by 3.20 dB, but it takes
 1.29 dB of rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 29 MHz, so at
 40 MHz it is already a negative resistance that raises the node impedance. Moving the zero
 past 40 MHz needs about 200 mS in the pair, which does not fit the power row. The 40 MHz
