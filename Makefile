@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start clean
+.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start datasheet-curves datasheet-plots clean
 
 all: check
 
@@ -17,7 +17,7 @@ test: deps
 
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
 # The configurations run side by side, because the core's DRC and LVS run on one thread
-check: test extracted
+check: test model extracted
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
@@ -27,6 +27,16 @@ check: test extracted
 		echo "== signoff run $$config"; cat build/$$name.log; \
 		[ "$$(cat build/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# The real-number model and its testbench under Verilator, which the model benches run
+MODEL_SOURCES = model/npath_rx_model.sv model/npath_rx_tb.sv
+
+model: build/model/npath_rx_tb
+
+build/model/npath_rx_tb: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary -Wall --timing -O3 --top-module npath_rx_tb -Mdir build/model/obj -o npath_rx_tb $(MODEL_SOURCES) > build/model/verilator.log
+	cp build/model/obj/npath_rx_tb $@
 
 layout:
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/npath_core.py
@@ -64,6 +74,15 @@ rx-mismatch: deps extracted
 
 divider-start: deps
 	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/divider_start.toml
+
+# Model sweeps at tt for the datasheet, recorded in doc/records
+datasheet-curves: deps model extracted
+	$(SIGNOFF) sim sweeps/datasheet.toml model_curves --corner tt
+
+# The datasheet's plots from the records in doc/records
+datasheet-plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements-doc.txt
+	$(PYTHON) tools/datasheet_plots.py doc/records doc
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 .subckt rx_probed RFIN CLK2X IOUTP IOUTN QOUTP QOUTN BBI_P BBI_N BBQ_P BBQ_N VDD VSS
 
 * INPUT AND MIXER
-XCAC RF RFIN cap_cmim w=74.5u l=74.5u m=12
+XIN RFIN RF VSS rf_coupling
 XMIX RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS mixer
 XLO CLK2X LO0 LO90 LO180 LO270 VDD VSS lo_gen
 
@@ -58,7 +58,6 @@ VAMTQ RTQ IB_TIA_Q dc 0
 
 * WIRE LOADS
 * The mixer and the NICs are schematics here, so the core keeps its estimated route loads
-Cw_acplate RFIN VSS 0.47p
 Cw_rf RF VSS 15f
 Cw_bbip BBI_P VSS 30f
 Cw_bbin BBI_N VSS 30f

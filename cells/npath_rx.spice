@@ -1,5 +1,13 @@
 .include npath_core.spice
 
+* INPUT COUPLING
+* 100 pF as twelve 74.5 um units, bottom plate on the pad side, where it adds about
+* 7 aF/um^2 to substrate
+.subckt rf_coupling RFIN RF VSS
+XCAC RF RFIN cap_cmim w=74.5u l=74.5u m=12
+Cw_acplate RFIN VSS 0.47p
+.ends
+
 .subckt npath_rx RFIN CLK2X IOUTP IOUTN QOUTP QOUTN VDD VSS
 XRX RFIN CLK2X IOUTP IOUTN QOUTP QOUTN BBI_P BBI_N BBQ_P BBQ_N VDD VSS npath_rx_nodes
 .ends
@@ -7,9 +15,7 @@ XRX RFIN CLK2X IOUTP IOUTN QOUTP QOUTN BBI_P BBI_N BBQ_P BBQ_N VDD VSS npath_rx_
 * The same receiver with its baseband nodes brought out for the kick testbenches
 .subckt npath_rx_nodes RFIN CLK2X IOUTP IOUTN QOUTP QOUTN BBI_P BBI_N BBQ_P BBQ_N VDD VSS
 
-* INPUT COUPLING
-* 100 pF as twelve 74.5 um units, bottom plate on the pad side
-XCAC RF RFIN cap_cmim w=74.5u l=74.5u m=12
+XIN RFIN RF VSS rf_coupling
 
 XCORE RF LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VBB IB_NIC_I IB_NIC_Q VDD VSS npath_core
 XLO CLK2X LO0 LO90 LO180 LO270 VDD VSS lo_gen
@@ -18,8 +24,7 @@ XTIAQ BBQ_P BBQ_N QOUTP QOUTN VOCM IB_TIA_Q VDD VSS tia
 XBIAS VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM bias
 
 * WIRE LOADS
-* 0.1 fF/um of route, and the C_ac bottom plate at 7 aF/um^2 to substrate
-Cw_acplate RFIN VSS 0.47p
+* 0.1 fF/um of route
 Cw_lo0 LO0 VSS 20f
 Cw_lo90 LO90 VSS 20f
 Cw_lo180 LO180 VSS 20f

@@ -14,8 +14,8 @@ def subckt_lines(path, name):
 def test_probed_receiver_keeps_the_product_wiring():
     product = subckt_lines("cells/npath_rx.spice", "npath_rx_nodes")
     probed = subckt_lines("benches/rx_probed.spice", "rx_probed")
-    shared = [line for line in product if line[0].upper() in ("XCAC", "XLO") or line[0].startswith("Cw_")]
-    assert len(shared) == 11
+    shared = [line for line in product if line[0].upper() in ("XIN", "XLO") or line[0].startswith("Cw_")]
+    assert len(shared) == 10
     for line in shared:
         assert line in probed, f"{' '.join(line)} differs in rx_probed"
     # the drawn core carries its own routes, the probed receiver's schematic core their estimate

@@ -1,0 +1,30 @@
+* rx_agreement: receiver at LO 1.0 GHz with one tone at LO + 5 MHz, -40 dBm
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/npath_rx.spice
+.include $ROOT/benches/adc_load.spice
+
+.param flo=1e9
+.param emf=6.325m
+
+VDD vdd 0 {vdd}
+VRF rfin 0 dc 0 portnum 1 z0 50 sin(0 {emf} {flo+5e6})
+VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+RCK clksrc clk 50
+
+XRX rfin clk ioutp ioutn qoutp qoutn vdd 0 npath_rx
+XADC1 ioutp 0 adc_load
+XADC2 ioutn 0 adc_load
+XADC3 qoutp 0 adc_load
+XADC4 qoutn 0 adc_load
+
+.ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
+
+.control
+set num_threads=1
+save v(rfin) v(ioutp) v(ioutn)
+tran 5p 350n 0 10p
+wrdata rx.txt v(rfin) v(ioutp) v(ioutn)
+rusage totalcputime
+.endc
+.end
