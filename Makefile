@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start datasheet-curves datasheet-plots clean
+.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start datasheet-curves datasheet-values datasheet-plots clean
 
 all: check
 
@@ -79,10 +79,17 @@ divider-start: deps
 datasheet-curves: deps model extracted
 	$(SIGNOFF) sim sweeps/datasheet.toml model_curves --corner tt
 
+# The sign-off values that the plots mark as transistor points, from a whole run's folder
+VALUES ?= build/signoff/npath_rx/spec/values.csv
+VALUES_RUN ?= signoff run of signoff/npath_rx.toml on $(shell git describe --always --dirty)
+
+datasheet-values:
+	{ echo "# $(VALUES_RUN)"; cat $(VALUES); } > doc/records/signoff_values.csv
+
 # The datasheet's plots from the records in doc/records
 datasheet-plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements-doc.txt
-	$(PYTHON) tools/datasheet_plots.py doc/records doc
+	$(PYTHON) tools/datasheet_plots.py doc/records doc/plots
 
 clean:
 	rm -rf build

@@ -334,6 +334,9 @@ def linearity(args):
     emit("im3_input_dbm", product_dbm)
     # a slope of 3 gives the same intercept 6 dB lower
     emit("iip3_slope_error_db", iip3 - low_iip3)
+    # the intercept with one block's third-order term left out, to show where IM3 is made
+    for name, term in (("nic", "nic_k3"), ("tia", "tia_k3"), ("switch", "sw_c3")):
+        emit(f"iip3_without_{name}_dbm", model.iip3(args.power, **{term: 0.0})[0])
     emit("gain_drop_db", model.desense(-8.0))
 
 
@@ -359,6 +362,9 @@ def curves(args):
     for f_lo, name in ((1e9, "1g"), (0.3e9, "300m")):
         parameters, table = characterize(blocks, f_lo, args.steps)
         print_parameters(parameters)
+        with open(out / f"model_parameters_{name}.csv", "w") as handle:
+            handle.write(f"# {header}, LO {f_lo:g} Hz\nname,value\n")
+            handle.writelines(f"{key},{value:.6g}\n" for key, value in sorted(parameters.items()))
         # a 1 us window holds whole periods of every offset in steps of 1 MHz
         model = Model(folder, parameters, table, f_lo, args.steps, window_s=1e-6)
         rows = []
