@@ -11,11 +11,12 @@ from meas.kick import decay_db, periodic_residue, worst
 from meas.loop import loop_gain, phase_margin
 from meas.phases import running_start
 from meas.startup import settle_time
-from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db
+from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db, tone_dbm
 from meas.waves import read_complex, read_wrdata, window
 
 RX_VECTORS = ["rfin", "ioutp", "ioutn", "qoutp", "qoutn", "idd"]
 DRIFT = 2
+EMISSION_HARMONICS = [1, 2, 4]
 
 
 def record(name):
@@ -54,6 +55,12 @@ def rx(args):
     emit("s11_db", s11_db(phasor(t, node, rf, args.start, args.stop, step=0.5e-12), emf))
     if args.irr:
         emit("irr_db", image_rejection_db(wanted_i, wanted_q))
+    if args.emission:
+        # the port's source has no tone at the LO harmonics, so all of the node's is emitted
+        harmonics = [n * args.lo for n in EMISSION_HARMONICS]
+        leaks = phasors(t, node, harmonics, args.start, args.stop, step=0.25e-12)
+        for n, leak in zip(EMISSION_HARMONICS, leaks):
+            emit(f"lo_emission_{n}x_dbm", tone_dbm(leak))
     if args.nodes:
         nodes = read_wrdata(record(args.nodes), ["bbip", "bbin"])
         t, positive = nodes["bbip"]
@@ -258,6 +265,7 @@ def main(argv=None):
     p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     p.add_argument("--irr", action="store_true")
     p.add_argument("--power", action="store_true")
+    p.add_argument("--emission", action="store_true", help="LO leakage at RFIN at 1, 2 and 4 f_LO, in dBm into 50 Ohm")
     p.add_argument("--offsets-out", action="store_true", help="mean differential I and Q outputs over the window")
     p.add_argument("--nodes", default="", help="record of the I baseband nodes, for the error budget")
     p.set_defaults(run=rx)

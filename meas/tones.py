@@ -40,6 +40,14 @@ def db(ratio):
     return 20.0 * np.log10(ratio)
 
 
+def tone_dbm(amplitude, ohms=50.0):
+    """Power of a tone of this peak amplitude into a resistor, in dBm."""
+    power = abs(amplitude) ** 2 / (2.0 * ohms)
+    if not np.isfinite(power) or power <= 0:
+        raise MeasError(f"tone of {abs(amplitude)} V has no power in dBm")
+    return 10.0 * np.log10(power / 1e-3)
+
+
 def gain_db(output, emf):
     """Gain over the available voltage of a matched source, which is half its EMF."""
     return db(output / (emf / 2.0))

@@ -12,13 +12,18 @@ EMF = 6.325e-3
 LO = 1e9
 
 
-def write_rx(path, gain5, gain40, gamma, q_sign=1.0, idd=-10e-3, offset_i=0.0, offset_q=0.0):
-    """An rx record with known answers: tones at LO + 5 MHz and LO + 40 MHz."""
+def write_rx(path, gain5, gain40, gamma, q_sign=1.0, idd=-10e-3, offset_i=0.0, offset_q=0.0, leaks=()):
+    """An rx record with known answers: tones at LO + 5 MHz and LO + 40 MHz.
+
+    leaks holds (harmonic of the LO, peak volts) of tones added at RFIN.
+    """
     t = np.arange(0.0, 500e-9 + 1e-12, 5e-12)
     available = EMF / 2
     i_diff = available * (gain5 * np.cos(2 * np.pi * 5e6 * t) + gain40 * np.cos(2 * np.pi * 40e6 * t)) + offset_i
     q_diff = q_sign * available * gain5 * np.cos(2 * np.pi * 5e6 * t + np.pi / 2) + offset_q
     rf = 0.5 * (1 + gamma) * EMF * np.sin(2 * np.pi * (LO + 5e6) * t)
+    for harmonic, amplitude in leaks:
+        rf += amplitude * np.cos(2 * np.pi * harmonic * LO * t + 0.3 * harmonic)
     columns = [rf, 0.55 + i_diff / 2, 0.55 - i_diff / 2, 0.55 + q_diff / 2, 0.55 - q_diff / 2, np.full_like(t, idd)]
     data = np.column_stack([x for column in columns for x in (t, column)])
     np.savetxt(path, data)
@@ -50,6 +55,32 @@ def test_rx_output_offsets(tmp_path, monkeypatch, capsys):
     assert figures["offset_i_mv"] == pytest.approx(12.0, abs=0.01)
     assert figures["offset_q_mv"] == pytest.approx(-7.0, abs=0.01)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_rx_lo_emission(tmp_path, monkeypatch, capsys):
+    # -74, -55 and -30 dBm into 50 Ohm
+    volts = {n: np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10)) for n, dbm in ((1, -74.0), (2, -55.0), (4, -30.0))}
+    write_rx(tmp_path / "rx.txt", gain5=10.0, gain40=0.5, gamma=0.2, leaks=volts.items())
+    code, figures = run_rx(tmp_path, monkeypatch, capsys, ["--emission"])
+    assert code == 0
+    assert figures["lo_emission_1x_dbm"] == pytest.approx(-74.0, abs=0.05)
+    assert figures["lo_emission_2x_dbm"] == pytest.approx(-55.0, abs=0.05)
+    assert figures["lo_emission_4x_dbm"] == pytest.approx(-30.0, abs=0.05)
+    assert figures["s11_db"] == pytest.approx(20 * np.log10(0.2), abs=0.05)
+
+
+def test_rx_lo_emission_from_a_missing_or_garbled_record_fails(tmp_path, monkeypatch, capsys):
+    assert run_rx(tmp_path, monkeypatch, capsys, ["--emission"])[0] == 1
+    (tmp_path / "rx.txt").write_text(open(os.path.join(CASES, "garbled_rx.txt")).read())
+    assert run_rx(tmp_path, monkeypatch, capsys, ["--emission"])[0] == 1
+
+
+def test_rx_lo_emission_refuses_a_window_without_whole_lo_periods(tmp_path, monkeypatch, capsys):
+    write_rx(tmp_path / "rx.txt", gain5=10.0, gain40=0.5, gamma=0.2, leaks=[(1, 1e-4)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = main(["rx", "--lo", "1.0001e9", "--offsets", "5e6", "--emf", str(EMF),
+                 "--start", "300e-9", "--stop", "500e-9", "--emission"])
+    assert code == 1
 
 
 def test_rx_swapped_quadrature_fails_image_rejection(tmp_path, monkeypatch, capsys):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db
+from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db, tone_dbm
 
 
 def grid(stop=200e-9, step=5e-12):
@@ -51,6 +51,27 @@ def test_rejection_sign():
 def test_db_refuses_zero():
     with pytest.raises(MeasError):
         db(0.0)
+
+
+def test_tone_dbm_into_50_ohm():
+    # 0.3162 V peak is 1 mW, and 70.8 uV peak is -73 dBm
+    assert tone_dbm(np.sqrt(0.1)) == pytest.approx(0.0, abs=1e-6)
+    assert tone_dbm(70.79e-6) == pytest.approx(-73.0, abs=0.01)
+    assert tone_dbm(2 * 70.79e-6) == pytest.approx(-66.98, abs=0.01)
+    assert tone_dbm(70.79e-6 * np.exp(2.0j)) == pytest.approx(-73.0, abs=0.01)
+
+
+def test_tone_dbm_of_a_phasor():
+    t = grid()
+    y = 1e-3 * np.cos(2 * np.pi * 4e9 * t + 0.5) + 3e-3 * np.sin(2 * np.pi * 1.005e9 * t)
+    leak = phasor(t, y, 4e9, 0.0, 200e-9, step=0.25e-12)
+    assert tone_dbm(leak) == pytest.approx(-50.0, abs=0.02)
+
+
+def test_tone_dbm_refuses_no_tone():
+    for amplitude in (0.0, np.nan, np.inf):
+        with pytest.raises(MeasError):
+            tone_dbm(amplitude)
 
 
 def test_s11_matched_and_mismatched():
