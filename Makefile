@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start datasheet-curves datasheet-plots clean
+.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start datasheet-curves datasheet-plots power-split clean
 
 all: check
 
@@ -74,6 +74,10 @@ rx-mismatch: deps extracted
 
 divider-start: deps
 	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/divider_start.toml
+
+# Supply power of each block at tt, one ngspice run
+power-split: deps extracted
+	$(SIGNOFF) sim sweeps/power_split.toml power_split --corner tt
 
 # Model sweeps at tt for the datasheet, recorded in doc/records
 datasheet-curves: deps model extracted

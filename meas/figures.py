@@ -17,6 +17,7 @@ from meas.waves import read_complex, read_wrdata, window
 RX_VECTORS = ["rfin", "ioutp", "ioutn", "qoutp", "qoutn", "idd"]
 DRIFT = 2
 EMISSION_HARMONICS = [1, 2, 4]
+POWER_BLOCKS = ["lo_gen", "core", "tia", "bias"]
 
 
 def record(name):
@@ -28,6 +29,14 @@ def emit(name, value):
     if not np.isfinite(value):
         raise MeasError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def average(t, y, start, stop):
+    """Time average of y over the window, by the trapezoidal rule on the record's own points."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2 or t[inside][-1] - t[inside][0] < 0.99 * (stop - start):
+        raise MeasError(f"record {t[0]:.4g}..{t[-1]:.4g} s does not hold {start:.4g}..{stop:.4g} s")
+    return np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
 def receiver_phasors(path, frequencies, start, stop):
@@ -77,9 +86,22 @@ def rx(args):
             emit(name, 1e3 * np.mean(samples))
     if args.power:
         t, current = waves["idd"]
-        inside = (t >= args.start) & (t <= args.stop)
-        average = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-        emit("power_mw", -average * args.vdd * 1e3)
+        emit("power_mw", -average(t, current, args.start, args.stop) * args.vdd * 1e3)
+
+
+def power(args):
+    waves = read_wrdata(record(args.record), ["total", *POWER_BLOCKS])
+    currents = {name: average(*wave, args.start, args.stop) for name, wave in waves.items()}
+    total = -currents["total"] * args.vdd * 1e3
+    blocks = {name: currents[name] * args.vdd * 1e3 for name in POWER_BLOCKS}
+
+    # the supply source's current leaves through the ammeters alone, so a block wired past
+    # its ammeter or an ammeter turned round shows here
+    if abs(sum(blocks.values()) - total) > 1e-3 * abs(total):
+        raise MeasError(f"blocks add to {sum(blocks.values()):.4g} mW, the supply gives {total:.4g} mW")
+    for name, value in blocks.items():
+        emit(f"power_{name}_mw", value)
+    emit("power_total_mw", total)
 
 
 def desense(args):
@@ -269,6 +291,13 @@ def main(argv=None):
     p.add_argument("--offsets-out", action="store_true", help="mean differential I and Q outputs over the window")
     p.add_argument("--nodes", default="", help="record of the I baseband nodes, for the error budget")
     p.set_defaults(run=rx)
+
+    p = sub.add_parser("power")
+    p.add_argument("--record", default="power.txt")
+    p.add_argument("--start", type=float, required=True)
+    p.add_argument("--stop", type=float, required=True)
+    p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    p.set_defaults(run=power)
 
     p = sub.add_parser("desense")
     p.add_argument("--record", default="clean.txt")

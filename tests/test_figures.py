@@ -246,3 +246,56 @@ def test_loops_fail_when_no_phase_is_held(tmp_path, monkeypatch):
                 write_probe_runs(tmp_path, f"{loop}_{side}_s{state}", 1000, 1e4, 1e7)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["loops", "--states", "2", "--vdd", "1.2"]) == 1
+
+
+def write_power(path, milliamps, total=None):
+    """A power record: the supply current and the current through each block's ammeter.
+
+    Each block draws its mean with a 2 GHz ripple, and ten times as much before 100 ns.
+    """
+    t = np.arange(0.0, 350e-9 + 1e-12, 5e-12)
+    start_up = np.where(t < 100e-9, 10.0, 1.0)
+    blocks = [1e-3 * ma * start_up * (1 + 0.5 * np.sin(2 * np.pi * 2e9 * t)) for ma in milliamps]
+    supply = -sum(blocks) if total is None else total * np.ones_like(t)
+    data = np.column_stack([x for column in [supply, *blocks] for x in (t, column)])
+    np.savetxt(path, data)
+
+
+def run_power(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = main(["power", "--start", "150e-9", "--stop", "350e-9", "--vdd", "1.2"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {name: float(value) for name, value in printed.items()}
+
+
+def test_power_by_block(tmp_path, monkeypatch, capsys):
+    write_power(tmp_path / "power.txt", [5.0, 4.0, 1.5, 0.5])
+    code, figures = run_power(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["power_lo_gen_mw"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["power_core_mw"] == pytest.approx(4.8, rel=1e-3)
+    assert figures["power_tia_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["power_bias_mw"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["power_total_mw"] == pytest.approx(13.2, rel=1e-3)
+
+
+def test_power_fails_when_the_blocks_miss_part_of_the_supply(tmp_path, monkeypatch, capsys):
+    write_power(tmp_path / "power.txt", [5.0, 4.0, 1.5, 0.5], total=-12e-3)
+    assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_power_fails_with_an_ammeter_turned_round(tmp_path, monkeypatch, capsys):
+    write_power(tmp_path / "power.txt", [5.0, 4.0, 1.5, -0.5], total=-11e-3)
+    assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_power_fails_on_a_missing_short_or_garbled_record(tmp_path, monkeypatch, capsys):
+    assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
+    write_power(tmp_path / "power.txt", [5.0, 4.0, 1.5, 0.5])
+    data = np.loadtxt(tmp_path / "power.txt")
+    np.savetxt(tmp_path / "power.txt", data[data[:, 0] < 250e-9])
+    assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
+    np.savetxt(tmp_path / "power.txt", data[:, :8])
+    assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
+    (tmp_path / "power.txt").write_text(open(os.path.join(CASES, "garbled_rx.txt")).read())
+    assert run_power(tmp_path, monkeypatch, capsys)[0] == 1

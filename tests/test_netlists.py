@@ -40,3 +40,26 @@ def test_probed_receiver_wires_the_bias_as_the_product_does():
     assert bias["XBUF"][6] == bias["XBUF"][7]
     assert probed["XBBUF"][1:6] + probed["XBBUF"][8:] == bias["XBUF"][1:6] + bias["XBUF"][8:]
     assert probed["VPV"][1:3] == [probed["XBBUF"][7], probed["XBBUF"][6]]
+
+
+def test_power_split_receiver_keeps_the_product_wiring():
+    product = subckt_lines("cells/npath_rx.spice", "npath_rx_nodes")
+    split = subckt_lines("benches/power_split.sp", "rx_split")
+    assert split[0][2:] == product[0][2:]
+
+    ammeters = [line for line in split if line[0].upper().startswith("VAM")]
+    assert len(ammeters) == 4
+    assert all(line[1] == "VDD" and line[3:] == ["dc", "0"] for line in ammeters)
+    supplies = {line[2] for line in ammeters}
+
+    # each block sits on its own ammeter, and is otherwise wired as in the product
+    others = {line[0]: line for line in split[1:] if line not in ammeters}
+    for line in product[1:]:
+        other = others.pop(line[0], None)
+        assert other, f"{line[0]} is missing from rx_split"
+        assert [("VDD" if token in supplies else token) for token in other] == line, f"{line[0]} differs in rx_split"
+        if "VDD" in line:
+            assert "VDD" not in other, f"{line[0]} is on the supply past the ammeters"
+    assert not others, f"rx_split adds {sorted(others)}"
+    used = {token for line in split if line not in ammeters for token in line}
+    assert supplies <= used
