@@ -18,6 +18,8 @@ XTIAQ BBQ_P BBQ_N QOUTP QOUTN VOCM IB_TIA_Q VDD_TIA VSS tia
 XBIAS VDD_BIAS VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM bias
 
 * AMMETERS
+* The bias block sinks its four reference currents from the core and the TIAs, which
+* therefore carry them in their own figures
 VAMCORE VDD VDD_CORE dc 0
 VAMLO VDD VDD_LO dc 0
 VAMTIA VDD VDD_TIA dc 0

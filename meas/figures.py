@@ -65,7 +65,8 @@ def rx(args):
     if args.irr:
         emit("irr_db", image_rejection_db(wanted_i, wanted_q))
     if args.emission:
-        # the port's source has no tone at the LO harmonics, so all of the node's is emitted
+        # The port's source has no tone at the LO harmonics, and the node's whole tone there is
+        # leakage. At f_LO it still holds the baseband offset that settles through the window.
         harmonics = [n * args.lo for n in EMISSION_HARMONICS]
         leaks = phasors(t, node, harmonics, args.start, args.stop, step=0.25e-12)
         for n, leak in zip(EMISSION_HARMONICS, leaks):
@@ -95,8 +96,8 @@ def power(args):
     total = -currents["total"] * args.vdd * 1e3
     blocks = {name: currents[name] * args.vdd * 1e3 for name in POWER_BLOCKS}
 
-    # the supply source's current leaves through the ammeters alone, so a block wired past
-    # its ammeter or an ammeter turned round shows here
+    # Every block draws through its own ammeter. A block wired past them or an ammeter
+    # turned round breaks the sum.
     if abs(sum(blocks.values()) - total) > 1e-3 * abs(total):
         raise MeasError(f"blocks add to {sum(blocks.values()):.4g} mW, the supply gives {total:.4g} mW")
     for name, value in blocks.items():
