@@ -1,5 +1,6 @@
 * bias_startup: supply ramp from 0 V in 10 us with the clock held, 20 us past the ramp
 .include $ROOT/benches/rx_probed.spice
+.include $ROOT/cells/rf_coupling.spice
 .include $ROOT/benches/adc_load.spice
 
 .param sel=0 inj=0

@@ -1,6 +1,7 @@
 * loops: TIA differential, TIA common-mode, NIC common-mode and VOCM buffer loop gains by Tian's method, clock held
 * Written by tools/make_loops_deck.py; edit that script, not this file.
 .include $ROOT/benches/rx_probed.spice
+.include $ROOT/cells/rf_coupling.spice
 .include $ROOT/benches/adc_load.spice
 
 .param sel=0 inj=0

@@ -197,10 +197,11 @@ def characterize(blocks, f_lo, steps):
 
     # LO
     period = 1 / f_lo
-    blocks.run("lo_tran", FLO=f"{f_lo:g}", STEP=f"{period / 500:g}", STOP=f"{11 * period:g}")
+    # the divider starts from a set state, so six periods settle the drivers and their supply
+    blocks.run("lo_tran", FLO=f"{f_lo:g}", STEP=f"{period / 250:g}", STOP=f"{7 * period:g}")
     phases = read_wrdata(blocks.record("lo_tran.txt"), ["lo0", "lo90", "lo180", "lo270"])
     t = phases["lo0"][0]
-    grid = 10 * period + period * np.arange(steps) / steps
+    grid = 6 * period + period * np.arange(steps) / steps
     table = np.column_stack([np.interp(grid, t, phases[name][1]) for name in ("lo0", "lo90", "lo180", "lo270")])
     high = table > 0.5 * blocks.vdd
     if not np.all(high.sum(axis=0) > 0) or np.any(high.sum(axis=1) > 1):

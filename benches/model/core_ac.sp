@@ -2,7 +2,7 @@
 * and the capacitance of the RF node and of the input coupling
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/npath_rx.spice
+.include $ROOT/cells/rf_coupling.spice
 
 VDD vdd 0 {vdd}
 XBIAS vdd 0 ibni ibnq ibti ibtq vbb vocm bias

@@ -1,5 +1,5 @@
 * lo_tran: the four LO phases at the switch gates, from the receiver with its baseband
-* nodes held at VBB, over one LO period after the divider has run for ten
+* nodes held at VBB, over one LO period after the divider has run for six
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/npath_rx.spice
