@@ -16,11 +16,16 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
-# The configurations run side by side, because the core's DRC and LVS run on one thread
-check: test model extracted
+# The configurations run side by side, because the core's DRC and LVS run on one thread.
+# signoff starts the benches in the order of the locked rows, which puts nic_running last of
+# the long ones, so it runs more of them at once than there are cores. Each is one thread.
+SIGNOFF_JOBS ?= 12
+
+check:
+	$(MAKE) --no-print-directory -j3 test model extracted
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
+		( $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
