@@ -92,9 +92,16 @@ First review
      - A model whose only nonlinearity is TIA output compression overstates the out-of-band
        IIP3.
      - low
-     - The model will take third-order terms of the NIC pair, the TIA pair and the switches
-       from DC sweeps.
-     - Not built yet. Stretch row iip3_oob, pending as model_linearity.
+     - The model takes the third-order terms of the NIC pair, the TIA input pair and the
+       switch from DC sweeps at the same corner, the switch's second-order term from its
+       conductance against gate voltage, and the TIA's swing from a DC sweep. model_linearity
+       also prints the intercept with each block's term left out.
+     - Stretch row iip3_oob from model_linearity. Missed at two corners: 18.0 dBm at tt, 12.1 at
+       ss_hot, 11.1 at ss_cold and 21.9 at ff_cold (model, run of commit fa040e6). The
+       switch's third-order term sets most of it: without it the intercept rises by 2.2 to
+       3.0 dB at tt, ss_hot and ss_cold. At ff_cold the TIA pair's term leads (2.7 dB). The
+       model's gain drop with a -8 dBm blocker is
+       0.07 dB at tt, against -0.06 dB from desense on the extracted core.
 
 Second review
 -------------
@@ -202,3 +209,14 @@ extracted core.
        at least 12 dB over the row, so lo_gen was not changed.
      - `make rx-mismatch`, outside CI, recorded in doc/corners.md (schematic). Rows
        function_tt and function on the extracted core. Met: 38.8 dB worst (ss_cold), 47.4 dB at tt.
+   * - 17
+     - The LO leaks to RFIN, and no figure of it was stated: the rx_1g records held -73 to
+       -75 dBm at f_LO, -51 to -58 dBm at 2 f_LO and -27 to -35 dBm at 4 f_LO into 50 Ohm,
+       because the charge that the four switches inject at their edges adds in phase at
+       4 f_LO. A radio maker compares these with the receiver spurious-emission limits of its
+       market, which are far lower at 4 f_LO.
+     - medium
+     - rx_1g and rx_300m print the emission at f_LO, 2 f_LO and 4 f_LO at every corner, and the
+       datasheet states it. The specification sets no limit, so none is added.
+     - doc/datasheet.rst, from the run of commit fa040e6 (extracted): at LO 1.0 GHz -72.6 to
+       -74.9 dBm at f_LO, -53.1 to -61.2 dBm at 2 f_LO and -29.0 to -36.6 dBm at 4 f_LO.

@@ -12,8 +12,9 @@ least 18 dB below a wanted tone 5 MHz from it.
 Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim,
 simulated in ngspice 45. The core (mixer and both NICs) is drawn and passes the kit's LVS
 (doc/layout.md), and rx_1g, rx_300m, desense, nic_stopped, nic_running and noise simulate it
-extracted. The other blocks are schematics with estimated wire loads, and there is no model
-yet.
+extracted. The other blocks are schematics with estimated wire loads. A real-number
+SystemVerilog model of the receiver (model/) runs under Verilator with its parameters taken
+from block runs at each corner, and doc/datasheet.rst is the IP's datasheet.
 
 ```
                 CLK2X (2 f_LO, 50 Ohm, 30 ps edges)
@@ -30,15 +31,17 @@ RFIN --C_ac--+-----------------+   +--v------------------------------- npath_cor
 
 ## Results
 
-Every figure below is from one whole run of `.ci/run` on a clean clone of commit 34ccce9,
+Every figure below is from one whole run of `.ci/run` on a clean clone of commit fa040e6,
 with an empty HOME (`make check`, which signs off signoff/npath_rx.toml and
-signoff/npath_core.toml). Both verdicts were SIGNOFF OPEN. The Netlist column says what was
-simulated. "Extracted" means the drawn core (mixer and both NICs) extracted with its wiring
-capacitance, and lo_gen, the TIAs and bias as schematics with estimated wire loads.
-"Schematic" means the whole receiver as schematics with estimated wire loads (the loops and
-bias_startup testbenches wire the blocks' own parts with probes between them). No figure
-comes from the model, which does not exist yet. The mismatch rows use 8 fixed-seed samples
-at tt.
+signoff/npath_core.toml). The core's verdict was SIGNOFF OPEN. The receiver's was SIGNOFF FAIL
+for one reason only: the pending row of model_gain, which that run met, was still listed, and
+signoff fails a pending row under which nothing fails. The row has left signoff/pending since.
+The Netlist column says what was simulated. "Extracted" means the drawn core (mixer and both
+NICs) extracted with its wiring capacitance, and lo_gen, the TIAs and bias as schematics with
+estimated wire loads. "Schematic" means the whole receiver as schematics with estimated wire
+loads (the loops and bias_startup testbenches wire the blocks' own parts with probes between
+them). "Model" means the real-number model under Verilator, fitted at that corner from block
+runs that read the extracted core. The mismatch rows use 8 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -61,9 +64,9 @@ at tt.
 | Q output offset, mean +- 3 sigma (mV) | within +-200 | -45.9 to 69.9 | | | | extracted | met |
 | Bias start-up (us) | <= 10 | 0 | 0 | 0.45 | 0 | schematic | met |
 | Bias start-up, mismatch (us) | <= 10 | 0 in all 8 | | | | schematic | met |
-| Model against transistors (dB) | <= 1 | | | | | | pending, no model yet |
+| Model against transistors (dB) | <= 1 | 0.16 | | | | model, extracted | met |
 | Noise figure, estimate (dB) | stretch <= 9 | 20.18 | 20.45 | 20.20 | 20.11 | extracted | missed (stretch) |
-| Out-of-band IIP3 (dBm) | stretch >= 15 | | | | | | no model yet |
+| Out-of-band IIP3 (dBm) | stretch >= 15 | 18.0 | 12.1 | 11.1 | 21.9 | model | missed at ss_hot and ss_cold (stretch) |
 | Core kick decay, clock held (dB) | >= 20 (core's own row) | 45.3 | 33.2 | | 56.9 | extracted | met |
 
 A start-up time of 0 means that every bias output was within 5% of its final value before
@@ -79,6 +82,37 @@ ff_cold, and keeps at least 13.8 dB of margin. Its cause was not traced. doc/lay
 the core's floorplan, matching and RF budget.
 
 ![npath_core layout](doc/npath_core.png)
+
+The model tracks the extracted receiver within 0.25 dB of gain and S11 and 0.4 dB of rejection
+at every corner (doc/datasheet.rst). Its gain drop with a -8 dBm blocker at LO + 40 MHz is
+0.07 dB at tt, where the desense testbench reads -0.06 dB on the extracted core (a slight rise
+of the wanted gain). Both are from the run above. The out-of-band IIP3 misses its stretch row
+at ss_hot and ss_cold, where the switch's third-order term sets most of the product.
+
+## Model
+
+model/npath_rx_model.sv holds the receiver as its circuit equations: the source, C_ac and the
+RF node, four switches whose conductance follows the real LO gate waveforms, each baseband
+node's capacitance and conductance, the NIC as its pair equation with Rz and Cs, and the TIA as
+a fitted OTA response with R_F, C_F, its input pair's third-order term and its output swing.
+It advances one time step per clock, 128 steps per LO period. model/npath_rx_tb.sv is the
+Verilator testbench that feeds tones and prints the complex amplitudes of the outputs.
+`make model` builds it with Verilator's --binary, without -march=native.
+
+meas/model.py is the command of the model testbenches. At each corner it runs the block decks
+in benches/model through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so the core is the extracted
+one), fits the parameters (meas/fits.py), and runs the model:
+
+- model_agreement (tt) also runs the receiver at LO 1.0 GHz with one tone at LO + 5 MHz and
+  prints gain_error_db, the magnitude of the difference of the two gains.
+- model_linearity (every corner) prints the model's gain, rejection and S11, iip3_dbm from
+  two -25 dBm tones at LO + 45 and LO + 85 MHz referred to the input by the gain at
+  LO + 5 MHz, the intercept with each block's third-order term left out, and gain_drop_db
+  with a -8 dBm blocker at LO + 40 MHz.
+
+The records too long for CI come from the model at tt: gain, node response and S11 against
+offset at both LOs, the blocker sweep and the IIP3 sweep (`make datasheet-curves`, into
+doc/records). doc/datasheet.rst lists the block runs and the parameters at tt.
 
 ## Corners outside sign-off
 
@@ -125,7 +159,8 @@ equivalent. The stretch row (9 dB) is far off, and a quieter TIA input stage is 
 step towards it.
 
 The NIC adds 0.70 dB of gain and improves S11 by 3.20 dB, but it takes
-1.29 dB of rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 29 MHz, so at
+1.29 dB of rejection away at 40 MHz. The model gives the same two shares at tt with its NIC
+pair turned off (nic_gm = 0, `make datasheet-curves`). Its zero 1/(2 pi C_n R_n) lies near 29 MHz, so at
 40 MHz it is already a negative resistance that raises the node impedance. Moving the zero
 past 40 MHz needs about 200 mS in the pair, which does not fit the power row. The 40 MHz
 rejection therefore comes from the shunt capacitors and the TIA, as the plan's review
@@ -135,7 +170,8 @@ expected.
 
 | Cell | File | Ports | Contents |
 | --- | --- | --- | --- |
-| npath_rx | cells/npath_rx.spice | RFIN CLK2X IOUTP IOUTN QOUTP QOUTN VDD VSS | C_ac (100 pF), npath_core, lo_gen, two tia, bias, wire loads outside the core |
+| npath_rx | cells/npath_rx.spice | RFIN CLK2X IOUTP IOUTN QOUTP QOUTN VDD VSS | rf_coupling, npath_core, lo_gen, two tia, bias, wire loads outside the core |
+| rf_coupling | cells/rf_coupling.spice | RFIN RF VSS | C_ac (100 pF) and the 0.47 pF load of its bottom plate at RFIN |
 | npath_core | cells/npath_core.spice | RF LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VBB IB_NIC_I IB_NIC_Q VDD VSS | mixer and two nic, drawn by layout/npath_core.py (doc/layout.md) |
 | lo_gen | cells/lo_gen.spice | CLK2X LO0 LO90 LO180 LO270 VDD VSS | clock buffer, divide-by-two of two static latches, four AND gates with tapered drivers |
 | mixer | cells/mixer.spice | RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS | four 160 um NMOS switches and four 130 pF shunt capacitors |
@@ -148,6 +184,7 @@ out, for the kick testbenches. benches/rx_probed.spice wires the same receiver f
 of nic, tia and bias, with Tian probes between them and ammeters in the bias lines. Its wiring
 must be kept equal to npath_rx_nodes (tests/test_netlists.py checks it). It uses the
 schematic of the mixer and the NICs, so loops and bias_startup do not read the drawn core.
+benches/power_split.sp wires it once more with one ammeter per block, for `make power-split`.
 
 ## Design notes
 
@@ -213,14 +250,16 @@ otherwise.
 
 | Bench | Deck | Kind | Prints |
 | --- | --- | --- | --- |
-| rx_1g | benches/rx_1g.sp | transient, LO 1.0 GHz, tones at +5 and +40 MHz (-40 dBm each) | gain_db, rejection_db, s11_db, irr_db, power_mw, node_gain_db, node_rejection_db |
-| rx_300m | benches/rx_300m.sp | transient, LO 0.3 GHz, tone at +5 MHz | gain_db, s11_db, node_gain_db |
+| rx_1g | benches/rx_1g.sp | transient, LO 1.0 GHz, tones at +5 and +40 MHz (-40 dBm each) | gain_db, rejection_db, s11_db, irr_db, power_mw, node_gain_db, node_rejection_db, lo_emission_{1,2,4}x_dbm |
+| rx_300m | benches/rx_300m.sp | transient, LO 0.3 GHz, tone at +5 MHz | gain_db, s11_db, node_gain_db, lo_emission_{1,2,4}x_dbm |
 | desense | benches/desense.sp | two transients, without and with a -8 dBm blocker at +40 MHz | gain_db, gain_blocked_db, gain_drop_db |
 | loops | benches/loops.sp (from tools/make_loops_deck.py) | AC by Tian's method, clock held, all four divider states | pm_tia_dm_deg, pm_tia_cm_deg, pm_nic_cm_deg, pm_vocm_deg |
 | nic_stopped | benches/nic_stopped.sp | transient, clock held, differential kick | decay_db, offset_i_mv, offset_q_mv |
 | nic_running | benches/nic_running.sp | transient, LO 1.0 GHz, differential kick | decay_db |
 | bias_startup | benches/bias_startup.sp | transient, supply ramp from 0 V in 10 us, 20 us past it | settle_us, final VBB, VOCM and the four currents |
 | noise | benches/noise.sp | .noise, switches held on | nf_db (estimate), nf_lti_db, each block's share of the output noise |
+| model_agreement | command: python3 -m meas.model agreement (tt) | block runs of benches/model, the model, and benches/model/rx_agreement.sp (transient, LO 1.0 GHz, tone at +5 MHz) | model_gain_db, rx_gain_db, gain_error_db |
+| model_linearity | command: python3 -m meas.model linearity | block runs of benches/model and the model | gain_db, rejection_db, s11_db, iip3_dbm, iip3_without_{nic,tia,switch}_dbm, gain_drop_db |
 | core_kick | benches/core_kick.sp (signoff/npath_core.toml) | transient, clock held, differential kick, lo_gen, tia and bias as schematics around the extracted core | decay_db |
 
 The benches feed the receiver from a 50 Ohm port, clock it at twice the LO through 50 Ohm
@@ -236,12 +275,12 @@ subtracted, so ringing that does not decay is not cancelled against a copy of it
 ## Sign-off and tests
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
-KLayout and the IHP SG13G2 kit under PDK_ROOT. Two configurations are signed off:
+KLayout, Verilator 5 and the IHP SG13G2 kit under PDK_ROOT. Two configurations are signed off:
 
 - signoff/npath_rx.toml runs every receiver bench at the four corners of the specification
   (tt, ss_hot, ss_cold, ff_cold), with 8 fixed-seed mismatch samples at tt on nic_stopped and
-  bias_startup, plants the VOCM fault, and holds each figure to the locked limits in
-  signoff/npath_rx.limits.toml.
+  bias_startup, runs the model testbenches, plants the VOCM and TIA faults, and holds each
+  figure to the locked limits in signoff/npath_rx.limits.toml.
 - signoff/npath_core.toml checks the drawn core: the kit's DRC, LVS by Magic and netgen,
   capacitance extraction, the clock-held kick decay of core_kick at tt, ss_hot and ff_cold,
   and the planted layout fault, which LVS must catch.
@@ -257,7 +296,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 | --- | --- |
 | `make figures` | draws and extracts the core, then prints the main figures of the receiver at tt (rx_1g and rx_300m) |
-| `make check` | runs the tests (pytest on the meas package), draws and extracts the core, then runs `signoff run` on both configurations side by side |
+| `make check` | runs the tests (pytest on the meas package), builds the model and draws and extracts the core side by side, then runs `signoff run` on both configurations side by side |
 
 `make check` is the test command that .ci/run calls. Other targets:
 
@@ -269,26 +308,38 @@ Two commands do all the set-up on a fresh machine:
 | `make crossed-corners`, `make rx-mismatch`, `make divider-start` | the crossed corners, rx_1g under mismatch and the divider's start from power-up, outside CI (doc/corners.md) |
 | `make nic-share` | the NIC's share of gain, rejection and S11 at tt, on the schematic core |
 | `make bench-times` | the time that each ngspice run of the last sign-off run reports |
+| `make model` | builds the model's Verilator testbench into build/model/npath_rx_tb |
+| `make power-split` | supply power by block at tt (benches/power_split.sp, outside CI) |
+| `make datasheet-curves` | model sweeps at tt into doc/records (sweeps/datasheet.toml, outside CI) |
+| `make datasheet-values` | copies a sign-off run's row values into doc/records/signoff_values.csv (VALUES and VALUES_RUN name the run) |
+| `make datasheet-plots` | draws doc/plots from doc/records (installs matplotlib from requirements-doc.txt) |
 
-The sign-off run above took 1370 s of wall time on 8 cores (22.8 min), from the pip install
-to the last verdict, with the tests, the core's drawing, extraction, DRC and LVS, and both
-configurations side by side. Its 55 ngspice runs add up to 134.3 min of single-thread time as
-ngspice reports it. CPU minutes of each receiver bench, one thread:
+The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), from the pip install
+to the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and
+LVS, and both configurations side by side. signoff starts the benches in the order of the
+locked rows, which would leave nic_running to start last, so `make check` lets it run twelve
+benches at once (SIGNOFF_JOBS), each on one thread (doc/failures/ci_time_model.md). The
+minutes below are the elapsed time that each ngspice run reports, with twelve runs sharing the
+8 cores, so they are about half as long again as the same runs eight at a time:
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| desense (two transients) | 10.8 | 10.1 | 10.6 | 11.4 |
-| rx_1g | 7.5 | 5.6 | 6.3 | 8.6 |
-| nic_running | 8.3 | 7.7 | 8.5 | 8.0 |
-| rx_300m | 3.7 | 3.6 | 3.9 | 4.3 |
-| loops | 1.5 | 1.2 | 8.3 | 1.6 |
-| bias_startup | 0.1 (0.8 for the 8 samples) | 0.1 | 0.1 | 0.1 |
-| nic_stopped | 0.0 (0.4 for the 8 samples) | 0.1 | 0.1 | 0.1 |
+| desense (two transients) | 20.7 | 18.4 | 19.9 | 22.1 |
+| rx_1g | 14.0 | 10.7 | 10.3 | 15.4 |
+| nic_running | 14.6 | 13.8 | 14.2 | 14.8 |
+| model_agreement (its receiver run) | 12.6 | | | |
+| model_agreement (block runs) | 0.8 | | | |
+| rx_300m | 6.5 | 6.1 | 6.8 | 7.8 |
+| loops | 2.9 | 2.6 | 14.5 | 3.0 |
+| model_linearity (block runs) | 0.7 | 0.8 | 0.7 | 0.7 |
+| bias_startup | 0.2 (1.7 for the 8 samples) | 0.2 | 0.2 | 0.3 |
+| nic_stopped | 0.1 (1.2 for the 8 samples) | 0.2 | 0.2 | 0.1 |
 | noise | 0.0 | 0.0 | 0.0 | 0.0 |
-| core_kick (npath_core) | 0.1 | 0.1 | | 0.1 |
 
-The planted VOCM fault reran bias_startup at the four corners in 0.4 min. loops at ss_cold
-spends most of its time in the transient operating points of the four held divider states.
+Each model run under Verilator takes about 0.6 s, and model_linearity makes 14 of them. The
+planted faults reran bias_startup and nic_stopped at the four corners in 20 s. loops at
+ss_cold spends most of its time in the transient operating points of the four held divider
+states.
 
 ## Planted faults
 
@@ -296,9 +347,17 @@ spends most of its time in the transient operating points of the four held divid
 | --- | --- | --- |
 | VOCM feedback divider legs swapped in bias | tests/faults/vocm_divider_swapped.patch | bias_startup (VOCM leaves its window) |
 | Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
+| TIA Miller capacitors drawn with l=326u instead of 32.6u (16 pF instead of 1.6 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
 
-In the sign-off run of commit 34ccce9 both were caught: the VOCM fault failed bias_startup,
-and the pair pattern failed LVS of the core.
+In the sign-off run of commit fa040e6 all three were caught. The VOCM fault left VOCM at 0.32 V
+and bias_startup at the whole 30 us run at every corner, the pair pattern failed LVS of the
+core, and the Miller slip cut the clock-held kick decay to 15.1 to 18.4 dB.
+
+The Miller slip is in a block that the model reads through its AC run, so it moves the model
+too. model_linearity at tt with the patch applied (`signoff sim signoff/npath_rx.toml
+model_linearity --corner tt` on a copy of commit a86d983) gave a model gain of 3.94 dB,
+rejection of 14.0 dB and S11 of -5.1 dB, against 18.14 dB, 23.27 dB and -11.91 dB without it.
+Its fault entry reruns only nic_lo_stopped, the shortest row that it fails.
 
 ## References
 
