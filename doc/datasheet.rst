@@ -332,7 +332,8 @@ compression where the transistors show a small expansion.
 Curves
 ------
 
-The curves are model sweeps at tt (`make datasheet-curves`, recorded in doc/records), with
+The curves are model sweeps at tt (`make datasheet-curves` on commit a413935, recorded in
+doc/records), with
 the transistor figures of the sign-off run marked on them (`make datasheet-values`). The plots
 are drawn by tools/datasheet_plots.py (`make datasheet-plots`), and each names both runs.
 
@@ -608,7 +609,7 @@ benches/model at the corner that signoff gives, fits the parameters and runs the
 
 Every block run includes the bias block and the blocks that load its outputs, and fails when
 VBB at its operating point lies outside 0.18 to 0.22 V. Parameters at tt and LO 1.0 GHz
-(`make datasheet-curves`, model):
+(`make datasheet-curves` on commit a413935, model):
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from meas import MeasError
+from meas import MeasError, run_command
 from meas.kick import decay_db, periodic_residue, worst
 from meas.loop import loop_gain, phase_margin
 from meas.phases import running_start
@@ -345,13 +345,7 @@ def main(argv=None):
     p.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     p.set_defaults(run=noise)
 
-    args = parser.parse_args(argv)
-    try:
-        args.run(args)
-    except MeasError as error:
-        print(f"meas: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(parser.parse_args(argv))
 
 
 if __name__ == "__main__":

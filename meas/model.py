@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from meas import MeasError, fits
+from meas import MeasError, fits, run_command
 from meas.figures import emit
 from meas.tones import db, gain_db, phasors, s11_db
 from meas.waves import read_complex, read_wrdata
@@ -304,26 +304,27 @@ def receiver_gain(folder):
     return gain_db(tone, WANTED_EMF)
 
 
-def agreement(args):
+def fitted_model(args, f_lo=1e9):
+    """Block runs, parameters and the model at the signoff corner, in the run folder."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     blocks = Blocks(folder)
-    parameters, table = characterize(blocks, 1e9, args.steps)
+    parameters, table = characterize(blocks, f_lo, args.steps)
     print_parameters(parameters)
-    model = Model(folder, parameters, table, 1e9, args.steps)
+    return blocks, Model(folder, parameters, table, f_lo, args.steps)
+
+
+def agreement(args):
+    blocks, model = fitted_model(args)
     model_gain = model.gain(5e6)["gain_db"]
     blocks.run("rx_agreement")
-    transistor_gain = receiver_gain(folder)
+    transistor_gain = receiver_gain(blocks.folder)
     emit("model_gain_db", model_gain)
     emit("rx_gain_db", transistor_gain)
     emit("gain_error_db", abs(model_gain - transistor_gain))
 
 
 def linearity(args):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    blocks = Blocks(folder)
-    parameters, table = characterize(blocks, 1e9, args.steps)
-    print_parameters(parameters)
-    model = Model(folder, parameters, table, 1e9, args.steps)
+    _, model = fitted_model(args)
     wanted = model.gain(5e6)
     far = model.gain(40e6)
     emit("gain_db", wanted["gain_db"])
@@ -405,13 +406,7 @@ def main(argv=None):
     p.add_argument("--out", required=True, help="folder for the CSV records")
     p.add_argument("--label", default="", help="what made the records, for their header")
     p.set_defaults(run=curves)
-    args = parser.parse_args(argv)
-    try:
-        args.run(args)
-    except MeasError as error:
-        print(f"meas: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(parser.parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ def read_values(path):
 
 def finish(figure, axes, path, notes):
     axes.grid(True, which="both", alpha=0.3)
-    lines = [line for note in notes for line in textwrap.wrap(note, 110)]
+    lines = [line for note in notes for line in textwrap.wrap(note, 100)]
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, color="0.35", va="bottom")
     figure.tight_layout(rect=(0, 0.035 * len(lines) + 0.01, 1, 1))
     figure.savefig(path, dpi=110)
@@ -78,7 +78,7 @@ def main(records, out):
     axes.set_xlabel("RF offset from the LO (MHz)")
     axes.set_ylabel("conversion gain (dB)")
     axes.legend(fontsize=7)
-    finish(figure, axes, out / "gain_offset.png", model_notes + [transistor_note])
+    finish(figure, axes, out / "gain_offset.png", [f"lines: {model_1g_note}; {model_300m_note}", transistor_note])
 
     # BASEBAND NODE WITH AND WITHOUT THE NIC
     zero = 1 / (2 * np.pi * 2 * parameters["nic_cs"] * (1 / parameters["nic_gm"] + parameters["nic_rz"] / 2))
