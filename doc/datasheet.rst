@@ -67,7 +67,7 @@ Pins
      - 0 V
      -
 
-I leads Q: a tone above the LO puts the Q output a quarter cycle ahead of the I output.
+For a tone above the LO, the Q output leads the I output by a quarter cycle.
 
 Operating conditions
 --------------------
