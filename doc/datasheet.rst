@@ -22,12 +22,15 @@ I/Q pair drives the ADC. The IP needs only its supply and a clock at twice the L
                 +-----------------+   +--------------------------------------------------+
                  bias: four 20 uA references, VBB 0.20 V, VOCM 0.55 V
 
-Every figure below names its source: "extracted" is the drawn core (mixer and both NICs)
-extracted with its wiring capacitance, with lo_gen, the TIAs and bias as schematics with
-estimated wire loads; "schematic" is the whole receiver as schematics; "model" is the
-real-number model of model/npath_rx_model.sv under Verilator, with its parameters taken from
-block runs at the same corner. Unless stated otherwise the figures come from the sign-off run
-named in the performance table.
+Every figure below names its source:
+
+- extracted: the drawn core (mixer and both NICs) extracted with its wiring capacitance, with
+  lo_gen, the TIAs and bias as schematics with estimated wire loads,
+- schematic: the whole receiver as schematics with estimated wire loads,
+- model: the real-number model of model/npath_rx_model.sv under Verilator, with its
+  parameters taken from block runs at the same corner.
+
+Unless stated otherwise the figures come from the sign-off run named in the performance table.
 
 Pins
 ----
@@ -51,8 +54,8 @@ Pins
        with about 28 fF.
    * - IOUTP, IOUTN
      - output
-     - common mode 0.55 V (VOCM); differential swing to about 1.1 V before the output stage
-       saturates (tia_swing block run at tt, model)
+     - common mode 0.55 V (VOCM), differential swing up to about 1.1 V, where the output stage
+       saturates (tia_swing block run at tt)
      - ADC input per pin: 100 Ohm rppd in series with 1 pF cap_cmim, plus 10 fF of wire
    * - QOUTP, QOUTN
      - output
@@ -272,10 +275,11 @@ The mismatch rows use 8 fixed-seed samples at tt.
      - 21.9
      - model
 
-Every binding row is met at every corner. Both stretch rows are missed: the noise figure by
-11.1 to 11.4 dB, and the out-of-band IIP3 at ss_hot and ss_cold by 2.9 and 3.9 dB. A start-up time of 0
-means that every bias output was within 5% of its final value before the supply reached 90% of
-VDD. The power row is specified at tt; the other corners are given for reference.
+Every binding row is met at every corner. Both stretch rows are missed, the noise figure by
+11.1 to 11.4 dB and the out-of-band IIP3 at ss_hot and ss_cold by 2.9 and 3.9 dB. A start-up
+time of 0 means that every bias output was within 5% of its final value before the supply
+reached 90% of VDD. The power row is specified at tt, and the other corners are given for
+reference.
 
 Two cases of the crossed corners are open (doc/corners.md, schematic). At ff MOS, 1.08 V and
 125 C the NIC common-mode loop has a DC loop gain of 0.85, so it has no phase margin to
@@ -325,17 +329,17 @@ gain_error_db is 0.16 dB. The model tracks gain and S11 within 0.25 dB and rejec
 0.4 dB at every corner.
 
 The blocker row is compared once, at tt: the model drops the wanted gain by 0.07 dB, while
-the transistors raise it by 0.06 dB. Both are far inside the 1 dB row. The model reads the
-NIC, the TIA pair and the switch through their third-order terms only, so it shows a small
+the transistors raise it by 0.06 dB. Both are far inside the 1 dB row. The model holds only
+the third-order terms of the NIC pair, the TIA pair and the switch, and it shows a small
 compression where the transistors show a small expansion.
 
 Curves
 ------
 
 The curves are model sweeps at tt (`make datasheet-curves` on commit a413935, recorded in
-doc/records), with
-the transistor figures of the sign-off run marked on them (`make datasheet-values`). The plots
-are drawn by tools/datasheet_plots.py (`make datasheet-plots`), and each names both runs.
+doc/records), with the transistor figures of the sign-off run marked on them
+(`make datasheet-values`). The plots are drawn by tools/datasheet_plots.py
+(`make datasheet-plots`), and each names both runs.
 
 .. image:: plots/gain_offset.png
 
@@ -404,7 +408,7 @@ core, Cs left out of a copy of nic_core), in the model by nic_gm = 0 (`make data
    * - S11 at LO + 5 MHz (dB)
      -
      -
-     - -3.20 /
+     - -3.20 / not recorded
      - -11.81
 
 The NIC adds 0.7 dB of gain and 3.2 dB of match at LO + 5 MHz, and costs 1.3 dB of rejection
@@ -443,7 +447,8 @@ extracted core, run on commit bf85209), which wires the receiver with one ammete
 
 The total equals rx_1g's power_mw at tt. The bias block's four 20 uA references are drawn
 through the diodes of the core and the TIAs, so they count there. The clock source's own power
-is not included. lo_gen's power is all switching, so it scales with the LO frequency.
+is not included. lo_gen draws almost no current at DC, so its power is switching power and
+will fall with the LO frequency (power_split was not run at 0.3 GHz).
 
 LO emission at RFIN
 -------------------
@@ -558,13 +563,13 @@ the source EMF and the four LO gate voltages at each step and reads RFIN, the ba
 and the I and Q outputs. All voltages are deviations from the operating point. It holds:
 
 - the 50 Ohm source, the pad capacitance, C_ac and the RF node's capacitance, solved by
-  backward Euler because the switch and the RF node have picosecond time constants;
+  backward Euler because the switch and the RF node have picosecond time constants,
 - four switches whose conductance follows their gate voltage through the switch's measured
   conductance against gate voltage, shifted by the channel's own voltage (which gives the
-  second-order term), with a fitted third-order term;
+  second-order term), with a fitted third-order term,
 - at each baseband node its capacitance and conductance, and across each pair the NIC as its
   own equation, -2 i_z = g_m (x + k_3 x^3), with the pair input x set by the node difference,
-  Rz and the charge on Cs;
+  Rz and the charge on Cs,
 - the TIA as its OTA response (a feedthrough and two real poles), R_F and C_F, the input
   pair's third-order term and the output swing limit.
 
@@ -583,7 +588,7 @@ benches/model at the corner that signoff gives, fits the parameters and runs the
      - Analysis
      - Parameters
    * - tia_ac
-     - AC, TIA inputs driven differentially at VBB, outputs on the ADC load; tia_fb alone
+     - AC, TIA inputs driven differentially at VBB, outputs on the ADC load, and tia_fb alone
      - tia_d, tia_r1, tia_w1, tia_r2, tia_w2, tia_rf, tia_cf, OTA input capacitance
    * - tia_pair
      - DC sweep of the input, first-stage outputs shorted together
@@ -592,7 +597,8 @@ benches/model at the corner that signoff gives, fits the parameters and runs the
      - DC sweep of a differential input current, input CM held at VBB
      - tia_vsat
    * - core_ac
-     - AC of the extracted core, switches off, nodes driven differentially; the input coupling
+     - AC of the extracted core, switches off, nodes driven differentially, and of the input
+       coupling
      - c_node, g_node, NIC C_n and R_n, c_rf, c_ac, c_pad
    * - nic_pair
      - DC sweep of the node difference, the pair's sources shorted
