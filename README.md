@@ -35,7 +35,10 @@ Every figure below is from one whole run of `.ci/run` on a clean clone of commit
 with an empty HOME (`make check`, which signs off signoff/npath_rx.toml and
 signoff/npath_core.toml). The core's verdict was SIGNOFF OPEN. The receiver's was SIGNOFF FAIL
 for one reason only: the pending row of model_gain, which that run met, was still listed, and
-signoff fails a pending row under which nothing fails. The row has left signoff/pending since.
+signoff fails a pending row under which nothing fails. The row has left signoff/pending since,
+and a second whole run on a clean clone of commit 22575f5 (the same circuits, testbenches and
+model) gave the same value for every row, with the verdicts SIGNOFF PASS for
+signoff/npath_rx.toml and SIGNOFF OPEN for signoff/npath_core.toml (MIM.gR, below).
 The Netlist column says what was simulated. "Extracted" means the drawn core (mixer and both
 NICs) extracted with its wiring capacitance, and lo_gen, the TIAs and bias as schematics with
 estimated wire loads. "Schematic" means the whole receiver as schematics with estimated wire
@@ -314,8 +317,8 @@ Two commands do all the set-up on a fresh machine:
 | `make datasheet-values` | copies a sign-off run's row values into doc/records/signoff_values.csv (VALUES and VALUES_RUN name the run) |
 | `make datasheet-plots` | draws doc/plots from doc/records (installs matplotlib from requirements-doc.txt) |
 
-The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), from the pip install
-to the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and
+The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), and the second run on
+22575f5 took 1787 s (29.8 min), from the pip install to the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and
 LVS, and both configurations side by side. signoff starts the benches in the order of the
 locked rows, which would leave nic_running to start last, so `make check` lets it run twelve
 benches at once (SIGNOFF_JOBS), each on one thread (doc/failures/ci_time_model.md). The
