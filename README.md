@@ -317,12 +317,14 @@ Two commands do all the set-up on a fresh machine:
 | `make datasheet-values` | copies a sign-off run's row values into doc/records/signoff_values.csv (VALUES and VALUES_RUN name the run) |
 | `make datasheet-plots` | draws doc/plots from doc/records (installs matplotlib from requirements-doc.txt) |
 
-The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), and the second run on
-22575f5 took 1787 s (29.8 min), from the pip install to the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and
-LVS, and both configurations side by side. signoff starts the benches in the order of the
-locked rows, which would leave nic_running to start last, so `make check` lets it run twelve
-benches at once (SIGNOFF_JOBS), each on one thread (doc/failures/ci_time_model.md). The
-minutes below are the elapsed time that each ngspice run reports, with twelve runs sharing the
+The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), from the pip install to
+the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and LVS,
+and both configurations side by side. The second run, on 22575f5, took 1787 s (29.8 min) for
+the same work, so the run time varies by about 10% with the machine and leaves little margin
+under 30 minutes. signoff starts the benches in the order of the locked rows, which would leave
+nic_running to start last, so `make check` lets it run twelve benches at once
+(SIGNOFF_JOBS), each on one thread (doc/failures/ci_time_model.md). The minutes below are
+the elapsed time that each ngspice run of the first run reports, with twelve runs sharing the
 8 cores, so they are about half as long again as the same runs eight at a time:
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
