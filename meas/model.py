@@ -15,7 +15,7 @@ import numpy as np
 
 from meas import MeasError, fits, run_command
 from meas.figures import emit
-from meas.tones import db, gain_db, phasors, s11_db
+from meas.tones import gain_db, phasors, s11_db
 from meas.waves import read_complex, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
