@@ -107,8 +107,8 @@ Performance
 
 All figures in this section come from one whole run of `.ci/run` on a clean clone of commit
 fa040e6 with an empty HOME (signoff run of signoff/npath_rx.toml and signoff/npath_core.toml).
-A second whole run on commit 22575f5 gave the same value for every row and signed off the
-receiver (SIGNOFF PASS). The mismatch rows use 8 fixed-seed samples at tt.
+Two more whole runs, on commits 22575f5 and ee13c20, gave the same value for every row and
+signed off the receiver (SIGNOFF PASS). The mismatch rows use 8 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1

@@ -192,7 +192,7 @@ extracted core.
        Newton iterations and moved their tt figures by at most 0.021 dB
        (doc/bench_speed.md). The core's extraction has its gate fingers merged, and the two
        configurations are signed off side by side.
-     - The CI log's timing. Met: 1370 s (22.8 min) on 8 cores from the pip install to the last verdict, 134.3 single-thread minutes in 55 ngspice runs. With the model testbenches added, 1632 s (27.2 min) in the run of commit fa040e6, with twelve benches at once on the 8 cores (doc/failures/ci_time_model.md).
+     - The CI log's timing. Met: 1370 s (22.8 min) on 8 cores from the pip install to the last verdict, 134.3 single-thread minutes in 55 ngspice runs. With the model testbenches added, 1632 s (27.2 min) in the run of commit fa040e6, with twelve benches at once on the 8 cores (doc/failures/ci_time_model.md), but 1787 s and 1994 s in two later runs of the same work on a slower machine. Missed in the last of them.
    * - 15
      - S11 at ss_hot had 1.1 dB of margin on the schematic with 15 fF of estimated RF wiring,
        and the drawn switch drains and routes add to that directly.

@@ -319,9 +319,13 @@ Two commands do all the set-up on a fresh machine:
 
 The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), from the pip install to
 the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and LVS,
-and both configurations side by side. The second run, on 22575f5, took 1787 s (29.8 min) for
-the same work, so the run time varies by about 10% with the machine and leaves little margin
-under 30 minutes. signoff starts the benches in the order of the locked rows, which would leave
+and both configurations side by side. Two more whole runs on clean clones, on 22575f5 and on
+ee13c20, did the same work with the same values and verdicts (SIGNOFF PASS for the receiver,
+SIGNOFF OPEN for the core) in 1787 s and 1994 s. Each ngspice run was that much slower in
+the later runs (rx_1g at tt reported 838 s, 914 s and 1004 s), so the machine's speed sets the
+spread. The third run took 33.2 minutes, over the 30 minutes that CI aims at, and CI has
+no margin left for more testbenches without cutting the CPU time of desense, nic_running or
+rx_1g. signoff starts the benches in the order of the locked rows, which would leave
 nic_running to start last, so `make check` lets it run twelve benches at once
 (SIGNOFF_JOBS), each on one thread (doc/failures/ci_time_model.md). The minutes below are
 the elapsed time that each ngspice run of the first run reports, with twelve runs sharing the
