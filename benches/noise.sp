@@ -1,8 +1,8 @@
 * noise: noise figure estimate at LO + 5 MHz from .noise, switches held at their on-resistance
-* ngspice has no periodic noise analysis. Each baseband node is fed through a held-on switch of
-* the mixer's size from the source as the four-phase mixer translates it, R_s / gamma with
-* gamma = 2 / pi^2 (247 Ohm), and the I pair is driven differentially. The mixer's own switches
-* are held off. Harmonic folding of the source noise (pi^2 / 8, 0.91 dB) is added in the post script.
+* ngspice has no periodic noise analysis. Each baseband node is fed from the source as the
+* four-phase mixer translates it, R_s / gamma with gamma = 2 / pi^2 (247 Ohm), and the I pair is
+* driven differentially. The mixer's own switches are held off. Harmonic folding of the source
+* noise (pi^2 / 8, 0.91 dB) is added in the post script.
 .include $ROOT/cells/npath_core.spice
 .include $ROOT/benches/adc_load.spice
 
@@ -14,10 +14,14 @@ RSIP srcp eqip 246.7
 RSIN srcn eqin 246.7
 RSQP eqqp 0 246.7
 RSQN eqqn 0 246.7
-XSIP eqip vdd bbip 0 sg13_lv_nmos w=160u l=0.13u ng=32
-XSIN eqin vdd bbin 0 sg13_lv_nmos w=160u l=0.13u ng=32
-XSQP eqqp vdd bbqp 0 sg13_lv_nmos w=160u l=0.13u ng=32
-XSQN eqqn vdd bbqn 0 sg13_lv_nmos w=160u l=0.13u ng=32
+
+* HELD-ON SWITCHES
+* A mixer switch is in series with the source only during its quarter period, where it adds
+* R_on / R_s. Translated like the source it becomes R_on / gamma, a fifth of the mixer's width.
+XSIP eqip vdd bbip 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
+XSIN eqin vdd bbin 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
+XSQP eqqp vdd bbqp 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
+XSQN eqqn vdd bbqn 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
 
 * RECEIVER BASEBAND
 XCORE 0 0 0 0 0 bbip bbin bbqp bbqn vbb ibni ibnq vdd 0 npath_core
