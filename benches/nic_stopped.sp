@@ -1,4 +1,4 @@
-* nic_stopped: differential kick at the baseband nodes with the clock held
+* nic_stopped: kick at one node of each baseband pair with the clock held
 .include $ROOT/cells/npath_rx.spice
 .include $ROOT/benches/adc_load.spice
 
@@ -14,13 +14,13 @@ XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
 * KICK
-* One 30 ps step through 0.5 pF per node, opposite on the two sides of each pair
+* One 30 ps step through 0.5 pF into the P node of each pair, so that both the differential
+* and the common mode ring. The N nodes carry the same capacitor to ground.
 VKP kickp 0 pwl(0 0 150n 0 150.03n 1)
-VKN kickn 0 pwl(0 0 150n 0 150.03n -1)
 XKIP kickp bbip cap_cmim w=18.2u l=18.2u
-XKIN kickn bbin cap_cmim w=18.2u l=18.2u
+XKIN 0 bbin cap_cmim w=18.2u l=18.2u
 XKQP kickp bbqp cap_cmim w=18.2u l=18.2u
-XKQN kickn bbqn cap_cmim w=18.2u l=18.2u
+XKQN 0 bbqn cap_cmim w=18.2u l=18.2u
 
 .ic v(xrx.xlo.i)=0 v(xrx.xlo.ib)={vdd} v(xrx.xlo.q)=0 v(xrx.xlo.qb)={vdd}
 

@@ -120,17 +120,22 @@ def desense(args):
 def kick(args):
     waves = read_wrdata(record(args.record), ["bbip", "bbin", "bbqp", "bbqn", "ioutp", "ioutn", "qoutp", "qoutn"])
     t, _ = waves["bbip"]
-    decays = []
+    decays = {"dm": [], "cm": []}
     for positive, negative in (("bbip", "bbin"), ("bbqp", "bbqn")):
-        y = waves[positive][1] - waves[negative][1]
-        if args.period:
-            # the reference period ends 0.1 ns before the kick so that no edge leaks into it
-            reference_stop = args.kick - 0.1e-9
-            grid, residue = periodic_residue(t, y, args.period, reference_stop, step=1e-12)
-            decays.append(decay_db(grid, residue, args.kick_end + args.delay, reference_stop - args.period, reference_stop))
-        else:
-            decays.append(decay_db(t, y, args.kick_end + args.delay, args.kick - 50e-9, args.kick))
-    emit("decay_db", worst(*decays))
+        p = waves[positive][1]
+        n = waves[negative][1]
+        for mode, y in (("dm", p - n), ("cm", (p + n) / 2)):
+            if args.period:
+                # the reference period ends 0.1 ns before the kick so that no edge leaks into it
+                reference_stop = args.kick - 0.1e-9
+                grid, residue = periodic_residue(t, y, args.period, reference_stop, step=1e-12)
+                decay = decay_db(grid, residue, args.kick_end + args.delay, reference_stop - args.period, reference_stop)
+            else:
+                decay = decay_db(t, y, args.kick_end + args.delay, args.kick - 50e-9, args.kick)
+            decays[mode].append(decay)
+    emit("decay_dm_db", worst(*decays["dm"]))
+    emit("decay_cm_db", worst(*decays["cm"]))
+    emit("decay_db", worst(*decays["dm"], *decays["cm"]))
     if args.offsets_out:
         before = (t >= args.kick - 50e-9) & (t <= args.kick)
         for name, (positive, negative) in (("offset_i_mv", ("ioutp", "ioutn")), ("offset_q_mv", ("qoutp", "qoutn"))):

@@ -299,3 +299,81 @@ def test_power_fails_on_a_missing_short_or_garbled_record(tmp_path, monkeypatch,
     assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
     (tmp_path / "power.txt").write_text(open(os.path.join(CASES, "garbled_rx.txt")).read())
     assert run_power(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+KICK_AT = 150e-9
+KICK_END = 150.03e-9
+
+
+def write_kick(path, tau_dm, tau_cm, i_only=False, ripple=0.0):
+    """A kick record whose differential and common modes ring down with known time constants.
+
+    The Q pair rings like the I pair unless i_only, where it stays at rest. ripple adds an
+    LO-like tone at 1 GHz on every node, which the running-LO reading must remove.
+    """
+    t = np.arange(0.0, 560e-9, 0.1e-9)
+    after = np.maximum(t - KICK_END, 0.0)
+    step = t >= KICK_END
+    dm = np.where(step, 4e-3 * np.exp(-after / tau_dm), 0.0)
+    cm = np.where(step, 2e-3 * np.exp(-after / tau_cm), 0.0)
+    lo = ripple * np.sin(2 * np.pi * 1e9 * t)
+    pairs = []
+    for rings in (True, not i_only):
+        p = 0.22 + lo + (cm + dm / 2 if rings else 0.0)
+        n = 0.22 + lo + (cm - dm / 2 if rings else 0.0)
+        pairs += [p, n]
+    outputs = [np.full_like(t, 0.6)] * 4
+    columns = [pairs[0], pairs[1], pairs[2], pairs[3], *outputs]
+    np.savetxt(path, np.column_stack([x for column in columns for x in (t, column)]))
+
+
+def run_kick(tmp_path, monkeypatch, capsys, extra=()):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = main(["kick", "--kick", str(KICK_AT), "--kick-end", str(KICK_END), *extra])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {name: float(value) for name, value in printed.items()}
+
+
+def expected_decay(tau):
+    # the early and late windows start 300 ns apart, and each peak sits at its window's start
+    return 20 * np.log10(np.exp(300e-9 / tau))
+
+
+def test_kick_reads_each_mode(tmp_path, monkeypatch, capsys):
+    write_kick(tmp_path / "kick.txt", tau_dm=40e-9, tau_cm=100e-9)
+    code, figures = run_kick(tmp_path, monkeypatch, capsys)
+    assert code in (0, None)
+    assert figures["decay_dm_db"] == pytest.approx(expected_decay(40e-9), abs=1.0)
+    assert figures["decay_cm_db"] == pytest.approx(expected_decay(100e-9), abs=0.5)
+    assert figures["decay_db"] == figures["decay_cm_db"]
+
+
+@pytest.mark.parametrize("slow", ["dm", "cm"])
+def test_kick_takes_the_worse_mode_in_either_order(tmp_path, monkeypatch, capsys, slow):
+    taus = {"dm": 30e-9, "cm": 30e-9}
+    taus[slow] = 120e-9
+    write_kick(tmp_path / "kick.txt", tau_dm=taus["dm"], tau_cm=taus["cm"])
+    _, figures = run_kick(tmp_path, monkeypatch, capsys)
+    assert figures["decay_db"] == pytest.approx(expected_decay(120e-9), abs=1.0)
+    assert figures["decay_db"] == figures[f"decay_{slow}_db"]
+
+
+def test_kick_that_misses_a_pair_fails(tmp_path, monkeypatch, capsys):
+    # a pair that never moves has nothing to decay, which must not read as a good figure
+    write_kick(tmp_path / "kick.txt", tau_dm=30e-9, tau_cm=30e-9, i_only=True)
+    code, figures = run_kick(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "decay_db" not in figures
+
+
+def test_kick_with_the_lo_running_removes_the_ripple(tmp_path, monkeypatch, capsys):
+    write_kick(tmp_path / "kick.txt", tau_dm=40e-9, tau_cm=100e-9, ripple=0.05)
+    _, figures = run_kick(tmp_path, monkeypatch, capsys, ["--period", "1e-9"])
+    assert figures["decay_dm_db"] == pytest.approx(expected_decay(40e-9), abs=1.5)
+    assert figures["decay_cm_db"] == pytest.approx(expected_decay(100e-9), abs=1.0)
+
+
+def test_kick_missing_or_garbled_record_fails(tmp_path, monkeypatch, capsys):
+    assert run_kick(tmp_path, monkeypatch, capsys)[0] == 1
+    (tmp_path / "kick.txt").write_text("0 0.2 0 0.2\n1e-9 0.2 1e-9\n")
+    assert run_kick(tmp_path, monkeypatch, capsys)[0] == 1
