@@ -291,6 +291,19 @@ class Model:
         return clean - gain_db(wanted["out_i"], WANTED_EMF)
 
 
+def level_at(function, target, low, high, steps=8):
+    """The input between low and high at which a rising function reaches target, by bisection."""
+    if not function(low) < target <= function(high):
+        raise MeasError(f"{target:g} is not reached between {low:g} and {high:g}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def print_parameters(parameters):
     for name, value in sorted(parameters.items()):
         print(f"parameter {name} {value:.6g}")
@@ -343,6 +356,8 @@ def linearity(args):
 
 
 CURVE_OFFSETS = [1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 15e6, 20e6, 30e6, 40e6, 50e6, 70e6, 100e6, 150e6, 200e6]
+BLOCKER_OFFSETS = [2e6, 3e6, 7e6, 10e6, 15e6, 20e6, 30e6, 40e6, 50e6, 70e6, 100e6]
+BLOCKER_RANGE_DBM = (-40.0, 10.0)
 
 
 def write_record(path, header, rows, columns):
@@ -383,6 +398,22 @@ def curves(args):
         rows = [[power, model.desense(power)] for power in range(-30, 1, 2)]
         write_record(out / "model_blocker_1g.csv", f"{header}, wanted -40 dBm at LO + 5 MHz, blocker at LO + 40 MHz",
                      rows, ["blocker_dbm", "gain_drop_db"])
+        rows = []
+        for blocker_offset in BLOCKER_OFFSETS:
+            def drop(power):
+                return model.desense(power, blocker_offset=blocker_offset)
+            try:
+                point = level_at(drop, 1.0, *BLOCKER_RANGE_DBM)
+            except MeasError:
+                # a blocker that desenses by less than 1 dB at the top of the range
+                if drop(BLOCKER_RANGE_DBM[1]) >= 1.0:
+                    raise
+                point = np.inf
+            rows.append([blocker_offset, point])
+        write_record(out / "model_desense_point_1g.csv",
+                     f"{header}, wanted -40 dBm at LO + 5 MHz, blocker power for 1 dB of desensitization"
+                     f" (inf: under 1 dB at {BLOCKER_RANGE_DBM[1]:g} dBm)",
+                     rows, ["blocker_offset_hz", "desense_1db_dbm"])
         rows = []
         for power in range(-45, -4, 5):
             iip3, product = model.iip3(power)

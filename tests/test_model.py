@@ -59,3 +59,18 @@ def test_output_swing_of_a_known_limit():
     # the sweep folds back past its peak, as the TIA does once its output stage saturates
     out = np.where(np.abs(current) > 300e-6, out - 0.3 * (np.abs(current) - 300e-6) / 100e-6 * np.sign(current), out)
     assert model.output_swing(current, out, 5000) == pytest.approx(1.1, rel=0.02)
+
+
+def test_level_at_finds_the_crossing_of_a_rising_function():
+    def drop(power):
+        return 10 ** ((power + 3.0) / 10)
+    assert model.level_at(drop, 1.0, -40.0, 10.0, steps=12) == pytest.approx(-3.0, abs=0.02)
+
+
+def test_level_at_fails_when_the_target_is_not_bracketed():
+    def drop(power):
+        return 10 ** ((power - 20.0) / 10)
+    with pytest.raises(MeasError):
+        model.level_at(drop, 1.0, -40.0, 10.0)
+    with pytest.raises(MeasError):
+        model.level_at(lambda power: 5.0, 1.0, -40.0, 10.0)
