@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start power-split datasheet-curves datasheet-values datasheet-plots clean
+.PHONY: all deps test check model layout extracted layout-png figures nic-share bench-times crossed-corners rx-mismatch divider-start power-split datasheet-curves desense-point datasheet-values datasheet-plots clean
 
 all: check
 
@@ -87,6 +87,12 @@ power-split: deps extracted
 # Model sweeps at tt for the datasheet, recorded in doc/records
 datasheet-curves: deps model extracted
 	$(SIGNOFF) sim sweeps/datasheet.toml model_curves --corner tt
+
+# Transistor gain against blocker power at LO + 40 MHz, tt, five runs side by side
+desense-point: deps extracted
+	$(SIGNOFF) sim -j 5 sweeps/desense_point.toml desense_point --corner tt --out build/desense_point
+	$(PYTHON) tools/desense_point.py build/desense_point/spec/values.csv doc/records/transistor_desense_1g.csv \
+		--label "make desense-point on $(shell git describe --always --dirty), extracted core"
 
 # The sign-off values that the plots mark as transistor points, from a whole run's folder
 VALUES ?= build/signoff/npath_rx/spec/values.csv

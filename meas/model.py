@@ -304,6 +304,18 @@ def level_at(function, target, low, high, steps=8):
     return (low + high) / 2
 
 
+def crossing(x, y, target):
+    """The first x at which sampled y rises through target, interpolated linearly."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size or np.any(np.diff(x) <= 0):
+        raise MeasError("the samples need at least two rising x values, one y each")
+    above = np.nonzero(y >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasError(f"{target:g} is not crossed inside the samples")
+    k = above[0]
+    return x[k - 1] + (target - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1])
+
+
 def print_parameters(parameters):
     for name, value in sorted(parameters.items()):
         print(f"parameter {name} {value:.6g}")

@@ -74,3 +74,17 @@ def test_level_at_fails_when_the_target_is_not_bracketed():
         model.level_at(drop, 1.0, -40.0, 10.0)
     with pytest.raises(MeasError):
         model.level_at(lambda power: 5.0, 1.0, -40.0, 10.0)
+
+
+def test_crossing_interpolates_the_first_rise_through_the_target():
+    assert model.crossing([-8, -2, 1, 4], [0.1, 0.4, 0.8, 1.6], 1.0) == pytest.approx(1.75)
+    assert model.crossing([0, 1, 2, 3], [0.0, 2.0, 0.0, 2.0], 1.0) == pytest.approx(0.5)
+
+
+def test_crossing_fails_outside_the_samples_or_on_unordered_input():
+    with pytest.raises(MeasError):
+        model.crossing([-8, -2, 1], [0.1, 0.2, 0.3], 1.0)
+    with pytest.raises(MeasError):
+        model.crossing([-8, -2, 1], [1.2, 1.5, 2.0], 1.0)
+    with pytest.raises(MeasError):
+        model.crossing([1, -2, 4], [0.1, 0.5, 2.0], 1.0)

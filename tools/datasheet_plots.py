@@ -15,6 +15,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from meas.model import crossing  # noqa: E402
+
 SIZE = (5.0, 3.3)
 
 
@@ -111,14 +115,34 @@ def main(records, out):
 
     # BLOCKER
     blocker_note, blocker = read_record(records / "model_blocker_1g.csv")
+    swept_note, swept = read_record(records / "transistor_desense_1g.csv")
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(blocker["blocker_dbm"], blocker["gain_drop_db"], label="model")
-    axes.plot([-8], [values[("desense", "tt")]], "o", label="transistors")
+    axes.plot([-8], [values[("desense", "tt")]], "o", label="transistors, desense testbench")
+    axes.plot(swept["blocker_dbm"], swept["gain_drop_db"], "s", label="transistors, make desense-point")
     axes.axhline(1, color="C3", linewidth=0.8, label="limit at -8 dBm")
     axes.set_xlabel("blocker at LO + 40 MHz (dBm)")
     axes.set_ylabel("drop of the LO + 5 MHz gain (dB)")
     axes.legend(fontsize=7)
-    finish(figure, axes, out / "blocker.png", [f"line: {blocker_note}", transistor_note])
+    finish(figure, axes, out / "blocker.png", [f"line: {blocker_note}", transistor_note, f"squares: {swept_note}"])
+
+    # BLOCKER POWER FOR 1 DB OF DESENSITIZATION
+    point_note, point = read_record(records / "model_desense_point_1g.csv")
+    offsets = point["blocker_offset_hz"] / 1e6
+    levels = point["desense_1db_dbm"]
+    finite = np.isfinite(levels)
+    at_40 = crossing(swept["blocker_dbm"], swept["gain_drop_db"], 1.0)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(offsets[finite], levels[finite], "o-", label="model")
+    if not finite.all():
+        axes.plot(offsets[~finite], np.full(np.count_nonzero(~finite), axes.get_ylim()[1]), "^", color="C0",
+                  label="model, above the swept range")
+    axes.plot([40], [at_40], "s", color="C1", label="transistors")
+    axes.axhline(-8, color="C3", linewidth=0.8, label="desense row at 40 MHz")
+    axes.set_xlabel("blocker offset from the LO (MHz), LO 1.0 GHz")
+    axes.set_ylabel("blocker for 1 dB of desensitization (dBm)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, out / "desense_point.png", [f"line: {point_note}", f"square: {swept_note}"])
 
     # OUT-OF-BAND IIP3
     iip3_note, iip3 = read_record(records / "model_iip3_1g.csv")

@@ -1,0 +1,38 @@
+* desense_point: gain at LO + 5 MHz with a blocker of blocker_dbm at LO + 40 MHz, LO 1.0 GHz
+.include $ROOT/cells/npath_rx.spice
+.include $ROOT/benches/adc_load.spice
+
+.param flo=1e9
+.param emf=6.325m
+.param blocker_dbm=-8
+
+VDD vdd 0 {vdd}
+
+* PORT
+* Available power into 50 Ohm is emf^2 / 400 Ohm
+VRF rfin far dc 0 portnum 1 z0 50 sin(0 {emf} {flo+5e6})
+VFAR far 0 sin(0 {sqrt(0.4*10**(blocker_dbm/10))} {flo+40e6})
+
+* CLOCK
+VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+RCK clksrc clk 50
+
+XRX rfin clk ioutp ioutn qoutp qoutn vdd 0 npath_rx
+XADC1 ioutp 0 adc_load
+XADC2 ioutn 0 adc_load
+XADC3 qoutp 0 adc_load
+XADC4 qoutn 0 adc_load
+
+* Same charge tolerance as the desense testbench
+.option chgtol=1e-13
+
+.ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
+
+.control
+set num_threads=1
+save v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
+tran 5p 350n 0 10p
+wrdata rx.txt v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
+rusage totalcputime
+.endc
+.end
