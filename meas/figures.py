@@ -143,7 +143,7 @@ def startup(args):
     waves = read_wrdata(record(args.record), names)
     t, supply = waves["vdd"]
     outputs = {name: waves[name][1] for name in names[1:]}
-    nominal = {"vbb": 0.20, "vocm": 0.55}
+    nominal = {"vbb": 0.22, "vocm": 0.605}
     window = {"vbb": 0.10, "vocm": 0.10}
     for name in names[3:]:
         nominal[name] = args.current

@@ -24,7 +24,7 @@ BINARY = pathlib.Path("build/model/npath_rx_tb")
 R_SOURCE = 50.0
 WANTED_EMF = 6.325e-3  # -40 dBm available
 WINDOW_S = 200e-9
-VBB_WINDOW = (0.18, 0.22)
+VBB_WINDOW = (0.198, 0.242)
 
 
 def emf_of_dbm(power_dbm):

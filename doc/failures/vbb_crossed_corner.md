@@ -18,6 +18,10 @@ The same scratch testbench over tt, ss and ff MOS, typical, bcs and wcs resistor
 and 125 C at 1.08 V gave VBB from 0.170 to 0.230 V. A wider or longer XMD, and a stack fed
 from the constant-gm core on rppd, each left a deviation of 13% or more at some corner.
 
-Open: VBB needs a reference in which a MOS threshold shift no longer enters with a weight
-of 0.365, or the design windows of VBB and VOCM need a review against what the mixer and
-the ADC can take. No change was made.
+The open item was closed by a new reference (doc/failures/vbb_replica_tracking.md). VBB is a
+copy of core B current through rppd plus the V_GS difference of two copies of a NIC sink finger
+at the sink's current density and at 0.4 of it, so a MOS threshold shift cancels and the
+tracking part follows V_DSAT of the sink. The nominal values moved to VBB = 0.22 V and
+VOCM = 0.605 V. bias_startup (schematic, working tree of branch bias) now reads at
+ss_cold_low_bcs VBB = 0.2366 V, VOCM = 0.652 V and settle_us = 0.67, and the final values at
+the nine corners lie from 0.2039 to 0.2366 V (VBB) and 0.561 to 0.652 V (VOCM).
