@@ -20,7 +20,7 @@ I/Q pair drives the ADC. The IP needs only its supply and a clock at twice the L
     (50 Ohm)    | mixer: four     |   |  BBI_P, BBI_N --130 pF each-- nic(I) --> tia(I) --> IOUTP, IOUTN
                 | switches, C_sh  |---+  BBQ_P, BBQ_N --130 pF each-- nic(Q) --> tia(Q) --> QOUTP, QOUTN
                 +-----------------+   +--------------------------------------------------+
-                 bias: four 20 uA references, VBB 0.20 V, VOCM 0.55 V
+                 bias: four 20 uA references, VBB 0.22 V, VOCM 0.605 V
 
 Every figure below names its source:
 
@@ -54,7 +54,7 @@ Pins
        with about 28 fF.
    * - IOUTP, IOUTN
      - output
-     - common mode 0.55 V (VOCM), differential swing up to about 1.1 V, where the output stage
+     - common mode 0.605 V nominal (VOCM), differential swing up to about 1.1 V, where the output stage
        saturates (tia_swing block run at tt)
      - ADC input per pin: 100 Ohm rppd in series with 1 pF cap_cmim, plus 10 fF of wire
    * - QOUTP, QOUTN
@@ -282,10 +282,9 @@ time of 0 means that every bias output was within 5% of its final value before t
 reached 90% of VDD. The power row is specified at tt, and the other corners are given for
 reference.
 
-Two cases of the crossed corners are open (doc/corners.md, schematic). At ff MOS, 1.08 V and
+One case of the crossed corners is open (doc/corners.md, schematic). At ff MOS, 1.08 V and
 125 C the NIC common-mode loop has a DC loop gain of 0.85, so it has no phase margin to
-state. At ss MOS with bcs resistors and capacitors, 1.08 V and -40 C, VBB and VOCM settle 13%
-high. The core's MIM area (396,154 um^2) exceeds the kit's recommended total for a chip
+state. The core's MIM area (396,154 um^2) exceeds the kit's recommended total for a chip
 (174,800 um^2, rule MIM.gR).
 
 Model against transistors
@@ -615,7 +614,7 @@ benches/model at the corner that signoff gives, fits the parameters and runs the
      - the transistors' gain
 
 Every block run includes the bias block and the blocks that load its outputs, and fails when
-VBB at its operating point lies outside 0.18 to 0.22 V. Parameters at tt and LO 1.0 GHz
+VBB at its operating point lies outside 0.198 to 0.242 V. Parameters at tt and LO 1.0 GHz
 (`make datasheet-curves` on commit a413935, model):
 
 .. list-table::

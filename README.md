@@ -26,7 +26,7 @@ RFIN --C_ac--+-----------------+   +--v------------------------------- npath_cor
  (50 Ohm)    | mixer: four     |   |  BBI_P, BBI_N --130 pF each-- nic(I) --> tia(I) --> IOUTP, IOUTN --> ADC
              | switches, C_sh  |---+  BBQ_P, BBQ_N --130 pF each-- nic(Q) --> tia(Q) --> QOUTP, QOUTN --> ADC
              +-----------------+   +--------------------------------------------------+
-              bias: four 20 uA references, VBB 0.20 V, VOCM 0.55 V
+              bias: four 20 uA references, VBB 0.22 V, VOCM 0.605 V
 ```
 
 ## Results
@@ -123,14 +123,12 @@ The crossed corners of the specification's ranges, rx_1g under mismatch and the 
 start from power-up were run outside CI on the schematic (doc/corners.md). The receiver does
 its job at every crossed corner, the image rejection stays at or above 37.5 dB over the 8
 mismatch seeds, and the divider runs in order from a 0.94 to 1.00 V supply before the supply
-settles. Two crossed-corner cases are open and listed in signoff/pending:
-
-- At ff MOS, 1.08 V and 125 C the NIC common-mode loop has 0.85 of loop gain at DC, so it
-  has no unity crossing and no phase margin can be given. The sinks sit at the edge of triode
-  there (doc/failures/nic_cm_gain_hot.md).
-- At ss MOS with bcs resistors and capacitors, 1.08 V and -40 C, VBB and VOCM settle 13% high,
-  outside their 10% design windows, so bias_startup reads the whole run
-  (doc/failures/vbb_crossed_corner.md).
+settles. One crossed-corner case is open and listed in signoff/pending. At ff MOS, 1.08 V
+and 125 C the NIC common-mode loop has 0.85 of loop gain at DC, so it has no unity crossing
+and no phase margin can be given. The sinks sit at the edge of triode there
+(doc/failures/nic_cm_gain_hot.md). The bias start-up at ss MOS with bcs resistors and
+capacitors, 1.08 V and -40 C, failed with the first VBB reference and passes with the second
+(doc/failures/vbb_crossed_corner.md).
 
 ## Error budget
 
@@ -213,9 +211,11 @@ otherwise.
   constant-gm current varied from 0.67 to 1.22 of its tt value over the corners in the bias
   block testbench during design, which does not fit the 25% window. The TIA's f_u therefore
   tracks 1/(R C) only in part.
-- VBB and VOCM come from a flat current on rsil into a V_GS plus I*R stack and an rppd
-  divider, with VOCM buffered at 2.75 VBB. They depend on the kit pairing slow MOS with high
-  resistors, as its corners do.
+- VBB is a copy of the flat current on rsil through rppd plus the V_GS difference of two
+  copies of a NIC sink finger, one at the sink's current density and one at 0.4 of it, so it
+  follows about 0.43 V_DSAT of the sinks. VOCM is buffered at 2.75 VBB. A replica pair that
+  tracked 0.5 V_DSAT spread VBB too far at the crossed corners
+  (doc/failures/vbb_replica_tracking.md).
 - The receiver testbenches settle for 150 ns, not 250 ns. The tones are fitted together with a
   quadratic in time, so the remaining slow settling of the baseband does not leak into the
   5 MHz bin. Gain and rejection from windows starting between 100 and 300 ns agree within

@@ -71,7 +71,9 @@ Both cases stay open.
 - Bias start-up at ss_cold_low_bcs. VBB and VOCM settle 13% high, outside their 10% design
   windows, so settle_us reads the whole 30 us run. The VBB reference cancels the MOS corner
   against the resistor corner, and on a crossed corner the two add
-  (doc/failures/vbb_crossed_corner.md). No change was made to bias.
+  (doc/failures/vbb_crossed_corner.md). The reference has been redesigned since, and
+  bias_startup at ss_cold_low_bcs now settles with VBB at 0.2366 V and VOCM at 0.652 V
+  (schematic, branch bias).
 
 VBB at ff_cold_high_wcs (0.1800 V) and VOCM at ff_cold_high_wcs and ff_hot_low (0.4962 and
 0.5002 V) also lie within a few millivolts of the lower edges of their windows.
