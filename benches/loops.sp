@@ -18,7 +18,7 @@ XADC00 ioutp0 0 adc_load
 XADC01 ioutn0 0 adc_load
 XADC02 qoutp0 0 adc_load
 XADC03 qoutn0 0 adc_load
-.nodeset v(xr0.xlo.i)=1.2 v(xr0.xlo.ib)=0 v(xr0.xlo.q)=0 v(xr0.xlo.qb)=1.2
+.nodeset v(xr0.xlo.i)={vdd} v(xr0.xlo.ib)=0 v(xr0.xlo.q)=0 v(xr0.xlo.qb)={vdd}
 
 * STATE 1: LO90 held high
 VRF1 rfin1 0 dc 0 portnum 2 z0 50
@@ -29,7 +29,7 @@ XADC10 ioutp1 0 adc_load
 XADC11 ioutn1 0 adc_load
 XADC12 qoutp1 0 adc_load
 XADC13 qoutn1 0 adc_load
-.nodeset v(xr1.xlo.i)=1.2 v(xr1.xlo.ib)=0 v(xr1.xlo.q)=1.2 v(xr1.xlo.qb)=0
+.nodeset v(xr1.xlo.i)={vdd} v(xr1.xlo.ib)=0 v(xr1.xlo.q)={vdd} v(xr1.xlo.qb)=0
 
 * STATE 2: LO180 held high
 VRF2 rfin2 0 dc 0 portnum 3 z0 50
@@ -40,7 +40,7 @@ XADC20 ioutp2 0 adc_load
 XADC21 ioutn2 0 adc_load
 XADC22 qoutp2 0 adc_load
 XADC23 qoutn2 0 adc_load
-.nodeset v(xr2.xlo.i)=0 v(xr2.xlo.ib)=1.2 v(xr2.xlo.q)=1.2 v(xr2.xlo.qb)=0
+.nodeset v(xr2.xlo.i)=0 v(xr2.xlo.ib)={vdd} v(xr2.xlo.q)={vdd} v(xr2.xlo.qb)=0
 
 * STATE 3: LO270 held high
 VRF3 rfin3 0 dc 0 portnum 4 z0 50
@@ -51,7 +51,7 @@ XADC30 ioutp3 0 adc_load
 XADC31 ioutn3 0 adc_load
 XADC32 qoutp3 0 adc_load
 XADC33 qoutn3 0 adc_load
-.nodeset v(xr3.xlo.i)=0 v(xr3.xlo.ib)=1.2 v(xr3.xlo.q)=0 v(xr3.xlo.qb)=1.2
+.nodeset v(xr3.xlo.i)=0 v(xr3.xlo.ib)={vdd} v(xr3.xlo.q)=0 v(xr3.xlo.qb)={vdd}
 
 .control
 set num_threads=1

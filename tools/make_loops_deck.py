@@ -46,7 +46,7 @@ def main():
         for k, node in enumerate(("ioutp", "ioutn", "qoutp", "qoutn")):
             lines.append(f"XADC{n}{k} {node}{n} 0 adc_load")
         levels = {"i": i_level, "ib": 1 - i_level, "q": q_level, "qb": 1 - q_level}
-        high = "1.2"
+        high = "{vdd}"
         sets = " ".join(f"v(xr{n}.xlo.{name})={high if level else 0}" for name, level in levels.items())
         lines.append(f".nodeset {sets}")
         lines.append("")
