@@ -21,3 +21,7 @@ Fix: XMW carries 0.4 of the sink density, so VBB - base is about 0.43 V_DSAT, an
 raised to keep the middle at 0.22 V. The spread is 0.2039 to 0.2366 V (7.4%) in the
 bias_startup runs of the working tree. At ss_hot and ff_hot_low VBB then sits 48 and 43 mV
 above the sink V_DSAT instead of 52 mV.
+
+The higher VBB leaves the switches less overdrive. rx_1g at ss_hot (schematic) reads an S11 of
+-8.75 dB against -9.19 dB on commit 6933dfe, with gain and rejection 0.17 and 0.37 dB higher,
+and model_linearity at ss_hot (schematic) gives an out-of-band IIP3 of 10.6 dBm.
