@@ -18,10 +18,10 @@ RSQN eqqn 0 246.7
 * HELD-ON SWITCHES
 * A mixer switch is in series with the source only during its quarter period, where it adds
 * R_on / R_s. Translated like the source it becomes R_on / gamma, a fifth of the mixer's width.
-XSIP eqip vdd bbip 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
-XSIN eqin vdd bbin 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
-XSQP eqqp vdd bbqp 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
-XSQN eqqn vdd bbqn 0 sg13_lv_nmos w=32.4u l=0.13u ng=6
+XSIP eqip vdd bbip 0 sg13_lv_nmos w=36.5u l=0.13u ng=6
+XSIN eqin vdd bbin 0 sg13_lv_nmos w=36.5u l=0.13u ng=6
+XSQP eqqp vdd bbqp 0 sg13_lv_nmos w=36.5u l=0.13u ng=6
+XSQN eqqn vdd bbqn 0 sg13_lv_nmos w=36.5u l=0.13u ng=6
 
 * RECEIVER BASEBAND
 XCORE 0 0 0 0 0 bbip bbin bbqp bbqn vbb ibni ibnq vdd 0 npath_core

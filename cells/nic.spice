@@ -1,13 +1,17 @@
 .subckt nic_core P N SG VBP VDD VSS
 
 * REFERENCE
-* The bias block sinks 20 uA out of this diode
-XTD VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u
+* Every PMOS source below drops about 0.17 V on 2.1 kOhm rppd units, four in series here
+XTD VBP VBP SD VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XRD1 VDD SD1 VSS rppd w=2u l=16.2u
+XRD2 SD1 SD2 VSS rppd w=2u l=16.2u
+XRD3 SD2 SD3 VSS rppd w=2u l=16.2u
+XRD4 SD3 SD VSS rppd w=2u l=16.2u
 
 * CROSS-COUPLED PAIR
-* 400 um gives about 17.6 mS at 1.1 mA and keeps the sources low for the tails
-XM1 P N S1 S1 sg13_lv_pmos w=400u l=0.13u ng=80
-XM2 N P S2 S2 sg13_lv_pmos w=400u l=0.13u ng=80
+* Wide for weak inversion, about 17.6 mS at 0.8 mA
+XM1 P N S1 S1 sg13_lv_pmos w=1200u l=0.13u ng=240
+XM2 N P S2 S2 sg13_lv_pmos w=1200u l=0.13u ng=240
 
 * SOURCE DEGENERATION
 * Cs 38 pF as five 71 um units, Rz 30 Ohm as eight 240 Ohm units
@@ -22,34 +26,63 @@ XRZ7 SZ S2 VSS rppd w=2u l=1.6u
 XRZ8 SZ S2 VSS rppd w=2u l=1.6u
 
 * TAILS
-* 60 times the 20 uA reference, L = 0.5 um for output resistance
-XT1 S1 VBP VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
-XT2 S2 VBP VDD VDD sg13_lv_pmos w=120u l=0.5u ng=24
+* 40 times the reference, ten units in parallel against its four in series
+XT1 S1 VBP ST1 VDD sg13_lv_pmos w=800u l=0.5u ng=160
+XT2 S2 VBP ST2 VDD sg13_lv_pmos w=800u l=0.5u ng=160
+XRT1_1 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_2 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_3 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_4 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_5 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_6 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_7 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_8 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_9 VDD ST1 VSS rppd w=2u l=16.2u
+XRT1_10 VDD ST1 VSS rppd w=2u l=16.2u
+XRT2_1 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_2 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_3 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_4 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_5 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_6 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_7 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_8 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_9 VDD ST2 VSS rppd w=2u l=16.2u
+XRT2_10 VDD ST2 VSS rppd w=2u l=16.2u
+
+* NODE LOAD
+* The long-channel sinks load each node with 0.7 mS less than shorter ones did, which costs
+* 1.1 dB of S11 at ss_hot. One unit across the pair puts 0.94 mS back on each node.
+XRN P N VSS rppd w=2u l=16.2u
 
 * SINKS
-* Twenty times the SG diode, wide enough to stay saturated at V_DS = 0.2 V and 1.25 mA
-XK1 P SG VSS VSS sg13_lv_nmos w=400u l=0.5u ng=80
-XK2 N SG VSS VSS sg13_lv_nmos w=400u l=0.5u ng=80
-XKD SG SG VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
+* L = 2 um against flicker noise. V_DSAT stays under 0.19 V at 125 C, so the sinks keep
+* 50 mV of margin at the VBB that a replica of them sets.
+XK1 P SG VSS VSS sg13_lv_nmos w=1100u l=2u ng=220
+XK2 N SG VSS VSS sg13_lv_nmos w=1100u l=2u ng=220
+XKD SG SG VSS VSS sg13_lv_nmos w=95u l=2u ng=19
 
 * FIXED SHARE OF THE SINK CURRENT
-* 33 uA, the CM amplifier adds about 36 uA at balance
-XTF SG VBP VDD VDD sg13_lv_pmos w=3.3u l=0.5u
+* 40 uA, the CM amplifier adds about 45 uA at balance
+XTF SG VBP SF VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XRF1 VDD SF1 VSS rppd w=2u l=16.2u
+XRF2 SF1 SF VSS rppd w=2u l=16.2u
 .ends
 
 .subckt nic_cm P N VBB SG VBP VDD VSS
 
 * TAIL
-XTA CS VBP VDD VDD sg13_lv_pmos w=8u l=0.5u
+XTA CS VBP SA VDD sg13_lv_pmos w=80u l=0.5u ng=16
+XRA VDD SA VSS rppd w=2u l=16.2u
 
 * PAIR
 * The node side is split in two so that its gates average P and N. A node CM above VBB
 * moves tail current to the SG side, which raises the sinks.
-* Wide for weak inversion, about 1.2 mS per side
-XAP DUMP P CS CS sg13_lv_pmos w=10u l=0.5u ng=2
-XAN DUMP N CS CS sg13_lv_pmos w=10u l=0.5u ng=2
-XAR SG VBB CS CS sg13_lv_pmos w=20u l=0.5u ng=4
-XDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=2u l=0.5u
+XAP DUMP P CS CS sg13_lv_pmos w=20u l=0.5u ng=4
+XAN DUMP N CS CS sg13_lv_pmos w=20u l=0.5u ng=4
+XAR SG VBB CS CS sg13_lv_pmos w=40u l=0.5u ng=8
+* At the density of XKD, so that both sides of the pair see the same drain voltage
+XDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=50u l=2u ng=10
 .ends
 
 .subckt nic P N VBB IBIAS VDD VSS

@@ -20,3 +20,13 @@ the same 17 mV below it, the sink would still sit at about its saturation voltag
 
 Open: the fix belongs in nic (sinks with a lower saturation voltage at 125 C, or a CM loop
 that does not rely on their output resistance), which was not changed here.
+
+Fix, with the VBB reference that follows the sinks (VBB = 0.5 V_DSAT + 0.145 V): the sinks
+became 1100 um long-channel devices (L = 2 um) whose V_DSAT stays under 0.19 V at 125 C, and
+the CM amplifier's dump diode moved to the density of XKD. In a scratch copy with the bias
+divider scaled so that VBB sat at that law's 0.237 V at this corner (not committed), loops of
+`sweeps/crossed.toml` at ff_hot_low (schematic) gave a NIC CM loop gain of 2.98 at DC,
+a unity crossing at 2.0 MHz and 88.7 degrees of phase margin. The sinks had V_DS = 0.242 V
+against 0.185 V of V_DSAT there. With the present bias (VBB 0.182 V at this corner) the same
+sinks would again sit at the edge of triode, so the pending row stays until the new
+reference is in.
