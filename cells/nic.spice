@@ -52,8 +52,10 @@ XRT2_10 VDD ST2 VSS rppd w=2u l=16.2u
 
 * NODE LOAD
 * The long-channel sinks load each node with 0.7 mS less than shorter ones did, which costs
-* 1.1 dB of S11 at ss_hot. One unit across the pair puts 0.94 mS back on each node.
-XRN P N VSS rppd w=2u l=16.2u
+* 1.1 dB of S11 at ss_hot. Two units in series across the pair put 0.47 mS back on each
+* node and half of that S11, at less noise than a whole 0.7 mS.
+XRN1 P PN VSS rppd w=2u l=16.2u
+XRN2 PN N VSS rppd w=2u l=16.2u
 
 * SINKS
 * L = 2 um against flicker noise. V_DSAT stays under 0.19 V at 125 C, so the sinks keep

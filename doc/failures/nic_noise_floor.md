@@ -1,9 +1,10 @@
 # NIC noise above its share at the sinks' headroom
 
-The quieter NIC reads 5.2 units of the source's own output noise at tt on the noise
-testbench (schematic, noise_nic_pct over noise_source_pct), against a target of 3.5 units and
-12.4 units before. The two sinks make 3.7 units of it, the tails and their resistors 1.3, the
-pair 0.2.
+The quieter NIC reads 5.5 units of the source's own output noise at tt on the noise
+testbench (schematic, noise_nic_pct over noise_source_pct, with the bias divider of a scratch
+copy scaled so that VBB sat at 0.217 V), against a target of 3.5 units and 12.4 units before.
+The two sinks make 3.8 units of it, the tails and their resistors 1.3, the pair 0.2 and the
+node load across the pair (nic_node_conductance.md) 0.2. Without that load it read 5.2 units.
 
 The target assumed that a sink carrying I at a saturation voltage V_ov adds 4kT (4/3) I/V_ov,
 with V_ov at the 0.19 V that the VBB reference leaves. Operating points of single devices and
@@ -21,6 +22,6 @@ L = 2 um took the sinks' flicker noise from 0.72 to 0.04 units, and a sink of 11
 headroom that the VBB reference gives, the share is set by the sink current, which is the
 tail current plus about 150 uA through R_F.
 
-Open: the NIC share stays at 5.2 units. Less pair current at the same g_m needs the pair
+Open: the NIC share stays at 5.5 units. Less pair current at the same g_m needs the pair
 deeper in weak inversion than 1200 um at 0.8 mA (g_m/I_D of 22 per V), and more sink headroom
 needs a higher VBB.
