@@ -4,43 +4,47 @@
 * Takes the 20 uA reference, L = 2 um like the tails it sets
 XBD BIASP BIASP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 
-* INPUT TAIL
-* Four times the 20 uA reference diode. L = 2 um keeps the tail current from
-* following the input CM, which rides with the output CM through R_F wherever
-* the NIC does not hold the baseband nodes, and would feed back positively.
-XTAIL TAIL BIASP VDD VDD sg13_lv_pmos w=64u l=2u ng=8
+* GAIN STAGE TAIL
+* 75 times the reference, 1.5 mA. L = 2 um keeps the tail current from following the
+* input CM, which rides with the output CM through R_F wherever the NIC does not hold
+* the baseband nodes.
+XTAIL S BIASP VDD VDD sg13_lv_pmos w=1200u l=2u ng=150
 
-* DEGENERATED INPUT PAIR
-* 40 uA per side near moderate inversion; wells on the sources remove the body effect at 0.2 V input CM
-XM1 D1 INP S1 S1 sg13_lv_pmos w=30u l=0.35u ng=6
-XM2 D2 INN S2 S2 sg13_lv_pmos w=30u l=0.35u ng=6
-* 1.5 kOhm per side sets Gm near 0.3 mS and keeps it flat over +-50 mV
-XRS1 TAIL S1 VSS rppd w=1u l=5.55u
-XRS2 TAIL S2 VSS rppd w=1u l=5.55u
+* LOW-NOISE INPUT PAIR
+* Undegenerated, 0.77 mA per side, g_m1 15 mS at tt. L = 0.3 um keeps the flicker
+* noise of the pair out of the 4 to 6 MHz band. Wells on the common source.
+XM1 X1 INP S S sg13_lv_pmos w=1440u l=0.3u ng=144 $ g_m1 15 mS
+XM2 X2 INN S S sg13_lv_pmos w=1440u l=0.3u ng=144
 
-* FIRST STAGE LOADS
-* Four CM amplifier diodes in parallel, so the CM loop sets the whole 40 uA and
-* no fixed share has to balance the tail.
-XL1 D1 CMC VSS VSS sg13_lv_nmos w=8u l=1u ng=4
-XL2 D2 CMC VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+* GAIN STAGE LOADS
+XRL1 X1 K VSS rppd w=4u l=5.45u $ 360 Ohm, 5.4/g_m1
+XRL2 X2 K VSS rppd w=4u l=5.45u
+* The CM loop sets the loads' common end, so the gain stage needs no load device
+* whose noise is differential. The sink is 150 times the CMFB diode, so it carries
+* the tail current when the CMFB amplifier is balanced.
+XK K CMC VSS VSS sg13_lv_nmos w=300u l=0.13u ng=30
+
+* INTEGRATOR INPUT
+* R_m into the Miller node, whose own level is the output NMOS V_GS, so no current
+* flows in it at rest. A1 = g_m1 (R_L || r_ds || R_m) = 3.9, Gm = A1 / (2 R_m) = 1.2 mS,
+* f_u = Gm / (2 pi C_c) near 28 MHz. R_m noise is divided by A1 squared.
+XRM1 X1 D1 VSS rppd w=2u l=12.4u $ R_m 1.64 kOhm
+XRM2 X2 D2 VSS rppd w=2u l=12.4u
 
 * OUTPUT STAGE
-* About 650 uA, which covers the 140 uA into R_F and the NMOS current
+* About 550 uA, which covers the 140 uA into R_F and the NMOS current
 XP1 OUTP BIASP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 XP2 OUTN BIASP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
-* g_m2 near 9 mS at 0.5 mA, L = 0.18 um for output resistance
-XN1 OUTP D1 VSS VSS sg13_lv_nmos w=160u l=0.18u ng=32
-XN2 OUTN D2 VSS VSS sg13_lv_nmos w=160u l=0.18u ng=32
+XN1 OUTP D1 VSS VSS sg13_lv_nmos w=100u l=0.18u ng=20 $ g_m2 8.1 mS
+XN2 OUTN D2 VSS VSS sg13_lv_nmos w=100u l=0.18u ng=20
 
 * MILLER COMPENSATION
-* 1.6 pF with the 0.3 mS pair gives f_u near 25 MHz
-XCC1 D1 Z1 cap_cmim w=32.6u l=32.6u
-XCC2 D2 Z2 cap_cmim w=32.6u l=32.6u
-* 1.6 kOhm puts a left-half-plane zero near the output pole. C_F in series with
-* the baseband node loads each output with about 25 pF, and cancelling that pole
-* costs less than the extra output current that would push it past 70 MHz.
-XRZ1 Z1 OUTP VSS rppd w=2u l=12.15u
-XRZ2 Z2 OUTN VSS rppd w=2u l=12.15u
+XCC1 D1 Z1 cap_cmim w=81.6u l=81.6u $ C_c 10 pF
+XCC2 D2 Z2 cap_cmim w=81.6u l=81.6u
+* R_z puts a left-half-plane zero near 60 MHz, at the output pole. C_F in series
+* with the baseband node loads each output with about 25 pF.
+XRZ1 Z1 OUTP VSS rppd w=2u l=2.8u $ R_z 400 Ohm
+XRZ2 Z2 OUTN VSS rppd w=2u l=2.8u
 
 * BIAS DECOUPLING
 * The output PMOS gate-drain capacitance couples the output CM into BIASP
@@ -68,9 +72,10 @@ XCT CTAIL BIASP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * Wide pair for V_SG headroom above the 0.275 V gates
 XCS CMC SENSE CTAIL CTAIL sg13_lv_pmos w=8u l=0.3u ng=2
 XCR DREF REF CTAIL CTAIL sg13_lv_pmos w=8u l=0.3u ng=2
-* CMC is the sense side diode, so a rising output CM lowers CMC
-XDS CMC CMC VSS VSS sg13_lv_nmos w=2u l=1u
-XDR DREF DREF VSS VSS sg13_lv_nmos w=2u l=1u
+* CMC is the sense side diode, so a rising output CM lowers CMC. L = 0.13 um like
+* the load sink XK that it mirrors into.
+XDS CMC CMC VSS VSS sg13_lv_nmos w=2u l=0.13u
+XDR DREF DREF VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends
 
 .subckt tia_fb OUTP OUTN INP INN
