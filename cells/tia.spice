@@ -11,25 +11,29 @@ XBD BIASP BIASP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XTAIL S BIASP VDD VDD sg13_lv_pmos w=1200u l=2u ng=150
 
 * LOW-NOISE INPUT PAIR
-* Undegenerated, 0.77 mA per side, g_m1 15 mS at tt. L = 0.3 um keeps the flicker
-* noise of the pair out of the 4 to 6 MHz band. Wells on the common source.
-XM1 X1 INP S S sg13_lv_pmos w=1440u l=0.3u ng=144 $ g_m1 15 mS
-XM2 X2 INN S S sg13_lv_pmos w=1440u l=0.3u ng=144
+* Undegenerated, 0.77 mA per side, g_m1 12.2 mS at tt. L = 0.3 um and the gate area
+* keep the pair's flicker noise low in the 4 to 6 MHz band. A wider pair gains little
+* g_m in weak inversion and compresses under the blocker. Wells on the common source.
+XM1 X1 INP S S sg13_lv_pmos w=720u l=0.3u ng=72 $ g_m1 12.2 mS
+XM2 X2 INN S S sg13_lv_pmos w=720u l=0.3u ng=72
 
 * GAIN STAGE LOADS
-XRL1 X1 K VSS rppd w=4u l=5.45u $ 360 Ohm, 5.4/g_m1
+XRL1 X1 K VSS rppd w=4u l=5.45u $ R_L 360 Ohm, noise 14% of the pair's
 XRL2 X2 K VSS rppd w=4u l=5.45u
 * The CM loop sets the loads' common end, so the gain stage needs no load device
-* whose noise is differential. The sink is 150 times the CMFB diode, so it carries
+* whose noise is differential. The sink is 50 times the CMFB diode, so it carries
 * the tail current when the CMFB amplifier is balanced.
 XK K CMC VSS VSS sg13_lv_nmos w=300u l=0.13u ng=30
 
 * INTEGRATOR INPUT
 * R_m into the Miller node, whose own level is the output NMOS V_GS, so no current
-* flows in it at rest. A1 = g_m1 (R_L || r_ds || R_m) = 3.9, Gm = A1 / (2 R_m) = 1.2 mS,
-* f_u = Gm / (2 pi C_c) near 28 MHz. R_m noise is divided by A1 squared.
-XRM1 X1 D1 VSS rppd w=2u l=12.4u $ R_m 1.64 kOhm
-XRM2 X2 D2 VSS rppd w=2u l=12.4u
+* flows in it at rest. With A1 = g_m1 (R_L || r_ds || R_m) = 2.9 the integrator gives
+* f_u = A1 / (2 pi R_m C_c) = 37 MHz, and 33 MHz at tt with the output loaded by C_F in
+* series with the baseband node (22 MHz at ss_hot). f_u sits above the first TIA's
+* 27 MHz because the gain stage loses more g_m at ss_hot, where S11 is tightest.
+* The noise of R_m is divided by A1 squared.
+XRM1 X1 D1 VSS rppd w=2u l=9.3u $ R_m 1.23 kOhm
+XRM2 X2 D2 VSS rppd w=2u l=9.3u
 
 * OUTPUT STAGE
 * About 550 uA, which covers the 140 uA into R_F and the NMOS current
@@ -67,15 +71,17 @@ XRRN VOCM REF VSS rppd w=0.5u l=154u
 XRRB REF VSS VSS rppd w=0.5u l=77u
 
 * AMPLIFIER
-* 20 uA tail, same L as the reference diode
-XCT CTAIL BIASP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+* 60 uA tail, same L as the reference diode. CMC drives the gate of the load sink, and the
+* diodes' g_m keeps the pole there near 40 MHz at ss_cold, where the sink saturates and
+* its gate-drain capacitance is multiplied.
+XCT CTAIL BIASP VDD VDD sg13_lv_pmos w=48u l=2u ng=6
 * Wide pair for V_SG headroom above the 0.275 V gates
-XCS CMC SENSE CTAIL CTAIL sg13_lv_pmos w=8u l=0.3u ng=2
-XCR DREF REF CTAIL CTAIL sg13_lv_pmos w=8u l=0.3u ng=2
+XCS CMC SENSE CTAIL CTAIL sg13_lv_pmos w=24u l=0.3u ng=6
+XCR DREF REF CTAIL CTAIL sg13_lv_pmos w=24u l=0.3u ng=6
 * CMC is the sense side diode, so a rising output CM lowers CMC. L = 0.13 um like
 * the load sink XK that it mirrors into.
-XDS CMC CMC VSS VSS sg13_lv_nmos w=2u l=0.13u
-XDR DREF DREF VSS VSS sg13_lv_nmos w=2u l=0.13u
+XDS CMC CMC VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XDR DREF DREF VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 .ends
 
 .subckt tia_fb OUTP OUTN INP INN

@@ -31,7 +31,7 @@ module npath_rx_model (
     input  real  tia_w1,
     input  real  tia_r2,
     input  real  tia_w2,
-    input  real  tia_k3,                       // input pair third-order term, per volt squared
+    input  real  tia_k3,                       // gain stage third-order term, per volt squared
     input  real  tia_vsat,                     // differential output swing limit
 
     output real  v_rfin,

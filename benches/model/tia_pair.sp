@@ -1,4 +1,4 @@
-* tia_pair: differential current of the TIA input pair against its input, first stage held
+* tia_pair: differential current into the TIA's Miller nodes against its input, Miller nodes held
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/adc_load.spice
@@ -20,8 +20,8 @@ XTIAQ hold hold outqp outqn vocm ibtq vdd 0 tia
 XADC1 outp 0 adc_load
 XADC2 outn 0 adc_load
 
-* The first-stage outputs are shorted, so the short carries half the pair's difference
-* current and the output stage stays balanced
+* The Miller nodes are shorted, so the short carries half the difference of the currents
+* that the gain stage drives through R_m, and the output stage stays balanced
 VHOLD xtia.xota.d1 xtia.xota.d2 dc 0
 
 .control
