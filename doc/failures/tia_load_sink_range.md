@@ -9,7 +9,8 @@ point of a scratch testbench at tt, during design, not committed). Halving the C
 W/L then overshot, and the output CM read 0.79 V.
 
 Fix: the CMFB diodes take L = 0.13 um like the sink, and the sink is 150 times the diode's
-width, so it carries the 1.5 mA tail at the diode's balanced 10 uA. The tail fell from 80 to
+width, so it carries the 1.5 mA tail at the diode's balanced 10 uA (50 times since the CMFB
+runs at three times its current, tia_cm_margin.md). The tail fell from 80 to
 75 times the reference and the loads from 400 to 360 Ohm (5.4/g_m1), which leaves K at 0.09 V
 at ss_hot and above 0.11 V elsewhere. The output CM is 0.542 (ss_hot) to 0.624 V (ss_cold)
 against VOCM 0.551 to 0.568 V in the same scratch testbench. The ss_cold error comes from the
