@@ -5,9 +5,9 @@ radio on IHP SG13G2. A single-ended 50 Ohm input is AC-coupled into a passive fo
 mixer, and each mixer output node carries a shunt capacitor and a synthesized negative RC
 (a cross-coupled PMOS pair whose sources are joined by Cs in series with Rz). The two make a
 second-order baseband impedance, which the switches translate to the input as a second-order
-N-path band-pass around the LO. A two-stage Miller TIA per I/Q pair drives the ADC. The main
-figure is blocker rejection: with the LO at 1.0 GHz, a tone 40 MHz from the LO must sit at
-least 18 dB below a wanted tone 5 MHz from it.
+N-path band-pass around the LO. A TIA per I/Q pair, a low-noise gain stage ahead of a Miller
+integrator, drives the ADC. The main figure is blocker rejection: with the LO at 1.0 GHz, a
+tone 40 MHz from the LO must sit at least 18 dB below a wanted tone 5 MHz from it.
 
 Every block is hand-written SPICE on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim,
 simulated in ngspice 45. The core (mixer and both NICs) is drawn and passes the kit's LVS
@@ -179,7 +179,7 @@ expected.
 | lo_gen | cells/lo_gen.spice | CLK2X LO0 LO90 LO180 LO270 VDD VSS | clock buffer, divide-by-two of two static latches, four AND gates with tapered drivers |
 | mixer | cells/mixer.spice | RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS | four 160 um NMOS switches and four 130 pF shunt capacitors |
 | nic | cells/nic.spice | P N VBB IBIAS VDD VSS | nic_core (pair, Cs 38 pF, Rz 30 Ohm as eight units, tails, sinks) and nic_cm (CM amplifier) |
-| tia | cells/tia.spice | INP INN OUTP OUTN VOCM IBIAS VDD VSS | tia_ota (two-stage Miller OTA), tia_cmfb, tia_fb (R_F 2.5 kOhm, C_F 24 pF) |
+| tia | cells/tia.spice | INP INN OUTP OUTN VOCM IBIAS VDD VSS | tia_ota (low-noise gain stage and Miller integrator), tia_cmfb, tia_fb (R_F 2.5 kOhm, C_F 24 pF) |
 | bias | cells/bias.spice | VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM | bias_ref (constant-gm and flat-current cores with start-up, current outputs, VBB) and vocm_buffer |
 
 npath_rx_nodes in cells/npath_rx.spice is the same receiver with its baseband nodes brought
@@ -199,6 +199,16 @@ otherwise.
   differential phase margin with the NIC's negative conductance on the node. We use
   C_F = 24 pF, f_u = 25 MHz, C_sh = 130 pF and Cs = 38 pF, for which the second review
   worked out about 66 degrees with an ideal OTA. The loops testbench reads 81.7 degrees at tt.
+- The TIA's input stage is a low-noise gain stage ahead of a Miller integrator. A Miller OTA
+  whose own pair carried the 12 mS that the noise needs would want about 80 pF of C_c per
+  side. The undegenerated PMOS pair (720 um by 0.3 um per side, 0.77 mA, g_m1 12.2 mS at tt)
+  drives 360 Ohm rppd loads, and the CM loop sets their common end through an NMOS sink, so
+  no load device adds differential noise. Each output feeds its Miller node through
+  R_m = 1.23 kOhm, with A1 = 2.9 and C_c = 10 pF, R_z = 400 Ohm. The open-loop f_u into
+  21 pF is 33 MHz at tt and 22 MHz at ss_hot, above the first TIA's 27 and 21 MHz, because
+  S11 at ss_hot needs it. Both TIAs take about 7 mW at tt. In the noise testbench at tt the
+  TIA gives 3.15 units of the source's noise against 91, and the estimate falls from 20.5 to
+  12.7 dB. The 1.1-unit target is out of reach (doc/failures/tia_noise_target.md).
 - The NIC pair carries about 1.1 mA per device and gives 17.6 mS, not 23 mS (operating point
   of a scratch testbench at tt during design, not committed). A short-channel
   PMOS does not reach 23 mS at that current, and the extra current does not fit the power
@@ -356,7 +366,7 @@ states.
 | --- | --- | --- |
 | VOCM feedback divider legs swapped in bias | tests/faults/vocm_divider_swapped.patch | bias_startup (VOCM leaves its window) |
 | Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
-| TIA Miller capacitors drawn with l=326u instead of 32.6u (16 pF instead of 1.6 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
+| TIA Miller capacitors drawn with l=816u instead of 81.6u (100 pF instead of 10 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
 
 In the sign-off run of commit fa040e6 all three were caught. The VOCM fault left VOCM at 0.32 V
 and bias_startup at the whole 30 us run at every corner, the pair pattern failed LVS of the
@@ -367,6 +377,10 @@ too. model_linearity at tt with the patch applied (`signoff sim signoff/npath_rx
 model_linearity --corner tt` on a copy of commit a86d983) gave a model gain of 3.94 dB,
 rejection of 14.0 dB and S11 of -5.1 dB, against 18.14 dB, 23.27 dB and -11.91 dB without it.
 Its fault entry reruns only nic_lo_stopped, the shortest row that it fails.
+
+The slip was rewritten for the gain-stage TIA (C_c of 10 pF). On a patched copy of commit
+c5ed930, nic_stopped read a decay of 17.9, 18.5, 15.8 and 19.7 dB at tt, ss_hot, ss_cold and
+ff_cold, against 48.3, 37.2, 42.0 and 61.8 dB without the patch (extracted core).
 
 ## References
 
