@@ -206,9 +206,11 @@ otherwise.
   no load device adds differential noise. Each output feeds its Miller node through
   R_m = 1.23 kOhm, with A1 = 2.9 and C_c = 10 pF, R_z = 400 Ohm. The open-loop f_u into
   21 pF is 33 MHz at tt and 22 MHz at ss_hot, above the first TIA's 27 and 21 MHz, because
-  S11 at ss_hot needs it. Both TIAs take about 7 mW at tt. In the noise testbench at tt the
-  TIA gives 3.15 units of the source's noise against 91, and the estimate falls from 20.5 to
-  12.7 dB. The 1.1-unit target is out of reach (doc/failures/tia_noise_target.md).
+  S11 at ss_hot needs it. Each input adds 2.7 pF to its baseband node at tt (fit of tia_ac),
+  and VOCM and IBIAS see the same loads as before. Both TIAs take 7.1 mW at tt (operating
+  point of a scratch testbench). In the noise testbench at tt the TIA gives 3.15 units of
+  the source's noise against 91, and the estimate falls from 20.5 to 12.7 dB. The 1.1-unit
+  target is out of reach (doc/failures/tia_noise_target.md).
 - The NIC pair carries about 1.1 mA per device and gives 17.6 mS, not 23 mS (operating point
   of a scratch testbench at tt during design, not committed). A short-channel
   PMOS does not reach 23 mS at that current, and the extra current does not fit the power
