@@ -11,7 +11,8 @@ Fix: 720 um per side. g_m1 falls from 15 to 12.2 mS at tt and the third-order te
 degeneration per side at 1440 um gave -16 and -25 per V^2 but cost more noise than the
 narrower pair. The TIA's noise rose from 2.5 to 3.2 units of the source's at tt.
 
-The desense testbench on the final sizes reads 0.36 dB at tt, 0.37 dB at ss_hot and 0.79 dB
-at ff_cold (extracted core), and model_linearity 0.55 dB at ss_cold. The cold corners are
-the worst, because the pair's third-order term grows as the thermal voltage falls, and
-ff_cold keeps only 0.21 dB of margin.
+The desense testbench on the final sizes reads 0.36 dB at tt, 0.37 dB at ss_hot, 0.37 dB
+at ss_cold and 0.79 dB at ff_cold (extracted core). ff_cold is the worst, where the pair
+has the most g_m per current and the TIA the most gain, and it keeps only 0.21 dB of
+margin. model_linearity at ff_cold gives the same 0.79 dB and an intercept of 24.6 dBm
+with the TIA's third-order term left out, against 13.7 dBm with it.
