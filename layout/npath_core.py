@@ -2,22 +2,31 @@ import os
 import klayout.db as db
 
 # SIZES (cells/mixer.spice, cells/nic.spice)
-SWITCH_W, SWITCH_L, SWITCH_NG = 160, 0.13, 32  # XS0 to XS270
+SWITCH_W, SWITCH_L, SWITCH_NG = 180, 0.13, 36  # XS0 to XS270
 CSH_SIDE, CSH_UNITS = 73.5, 16  # XCI_P to XCQ_N, m per node
-PAIR_W, PAIR_L, PAIR_NG = 400, 0.13, 80  # XM1, XM2
+PAIR_W, PAIR_L, PAIR_NG = 1200, 0.13, 240  # XM1, XM2
 PAIR_PARTS = 4
 CS_SIDE, CS_UNITS = 71, 5  # XCS
 RZ_W, RZ_L, RZ_UNITS = 2, 1.6, 8  # XRZ1 to XRZ8
-TAIL_W, TAIL_NG = 120, 24  # XT1, XT2
-SINK_W, SINK_NG = 400, 80  # XK1, XK2
-SINK_DIODE_W, SINK_DIODE_NG = 20, 4  # XKD
-REF_DIODE_W = 2  # XTD
-FIXED_W = 3.3  # XTF
-CM_TAIL_W = 8  # XTA
-CM_SIDE_W, CM_SIDE_NG = 10, 2  # XAP, XAN
-CM_REF_W, CM_REF_NG = 20, 4  # XAR
-CM_DUMP_W = 2  # XDUMP
-BIAS_L = 0.5
+TAIL_W, TAIL_NG = 800, 160  # XT1, XT2
+TAIL_PARTS = 4
+SINK_W, SINK_NG = 1100, 220  # XK1, XK2
+SINK_PARTS = 4
+SINK_DIODE_W, SINK_DIODE_NG = 95, 19  # XKD
+LONG_L = 2  # XK1, XK2, XKD, XDUMP
+REF_DIODE_W, REF_DIODE_NG = 20, 4  # XTD
+FIXED_W, FIXED_NG = 40, 8  # XTF
+CM_TAIL_W, CM_TAIL_NG = 80, 16  # XTA
+CM_SIDE_W, CM_SIDE_NG = 20, 4  # XAP, XAN
+CM_REF_W, CM_REF_NG = 40, 8  # XAR
+CM_DUMP_W, CM_DUMP_NG = 50, 10  # XDUMP
+BIAS_L = 0.5  # XTD, XTF, XT1, XT2, XTA, XAP, XAN, XAR
+UNIT_W, UNIT_L = 2, 16.2  # every rppd unit but Rz
+REF_UNITS = 4  # XRD1 to XRD4, in series
+TAIL_UNITS = 10  # XRT1_1 to XRT1_10, in parallel, and the same for XRT2
+FIXED_UNITS = 2  # XRF1, XRF2, in series
+CM_TAIL_UNITS = 1  # XRA
+NODE_UNITS = 1  # XRN, in series between P and N
 
 OUT = os.environ.get("NPATH_GDS", "build/gds/npath_core.gds")
 
@@ -228,12 +237,26 @@ class Trunks:
         box(self.cell, "Metal4", x1, y_low, x2, y_high)
         self.metal4.append((net_a, x1, y_low, x2, y_high))
 
-    # Metal4 of different nets must not touch
+    # whether a drop clears every other Metal4 line, or lies exactly on one of its own net
+    def free(self, band, net, x, width):
+        trunk = self.trunks[net]
+        line = (net, x - width / 2, min(band.y1, trunk[1]), x + width / 2, max(band.y2, trunk[3]))
+        return not any(self.clash(line, other) for other in self.metal4)
+
+    @staticmethod
+    def clash(a, b):
+        near = a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3 and a[2] < b[4] + 0.3 and b[2] < a[4] + 0.3
+        stacked = a[0] == b[0] and abs(a[1] - b[1]) < 1e-6 and abs(a[3] - b[3]) < 1e-6
+        return near and not stacked
+
+    # Metal4 lines must clear each other, unless two of one net lie exactly on top of each other
     def check(self):
         for i, a in enumerate(self.metal4):
             for b in self.metal4[i + 1:]:
-                if a[0] != b[0] and a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3 and a[2] < b[4] + 0.3 and b[2] < a[4] + 0.3:
+                if self.clash(a, b) and a[0] != b[0]:
                     raise AssertionError(f"Metal4 {a} against {b}")
+                if self.clash(a, b) and min(a[4], b[4]) > max(a[2], b[2]):
+                    raise AssertionError(f"Metal4 {a} half over {b}")
 
 
 # FLOORPLAN
@@ -242,23 +265,26 @@ ARRAY_X = 76.0
 CSH_PITCH = CSH_SIDE + 2.0
 CS_PITCH = CS_SIDE + 2.0
 CENTER = ARRAY_X + 4 * CSH_PITCH - 1.0
-ARRAY_Y = 80.0
 ROW1_Y = 5.0
-ROW2_Y = 57.0
+ROW_PITCH = 10.0
+ROW2_Y = 91.0
+ARRAY_Y = ROW2_Y + 42.0
 HUB_Y = 11.0
 DEVICE_GAP = 4.0
 
 # trunks, bottom to top; SZ shares the top track with VSS out beside the C_sh array
 TRUNKS = {
-    "VSS_RAIL": (0.5, 2.5), "N": (22.0, 25.0), "P": (26.0, 29.0), "SG": (30.0, 31.2),
-    "DUMP": (32.2, 33.4), "VBB": (34.4, 35.6), "VBP": (36.6, 37.8), "CS": (38.8, 40.0),
-    "S2": (41.0, 43.0), "S1": (44.0, 46.0), "VDD": (47.0, 50.0), "VSS": (51.0, 54.0), "SZ": (51.0, 54.0),
+    "VSS_RAIL": (0.5, 2.5), "N": (45.0, 48.0), "P": (49.0, 52.0), "SG": (53.0, 54.2),
+    "DUMP": (55.2, 56.4), "VBB": (57.4, 58.6), "VBP": (59.6, 60.8), "CS": (61.8, 63.0),
+    "SA": (64.0, 65.2), "SF": (66.2, 67.4), "SD": (68.4, 69.6), "ST2": (70.6, 71.8),
+    "ST1": (72.8, 74.0), "S2": (75.0, 77.0), "S1": (78.0, 80.0), "VDD": (81.0, 84.0),
+    "VSS": (85.0, 88.0), "SZ": (85.0, 88.0),
 }
 half = layout.create_cell("npath_half")
 spans = {name: (2.0, CENTER) for name in TRUNKS}
 spans["VSS"] = (ARRAY_X - 0.6, CENTER)
 spans["SZ"] = (2.0, ARRAY_X - 3.4)
-for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP"):
+for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP", "SA", "SF", "SD", "ST1", "ST2"):
     spans[name] = (2.0, CENTER - 40.0)
 for name in ("P", "N"):
     spans[name] = (2.0, CENTER - 1.0)
@@ -292,29 +318,94 @@ lo_labels = [(LO_END, b.y1, LO_END + 1.0, b.y2) for b in (upper.bands["g"], lowe
 trunks.link("VSS_RAIL", "VSS", CENTER - 29.0, width=2.0)
 
 
-# NIC, ROW ABOVE THE CHANNEL
-# verticals of a one- or two-finger device: drain left, gate centre, source right
-def narrow(device, d, g, s):
+# DROPS ON A GRID
+# Every net of a column has its own offset on a grid that all rows of the column share, so
+# parts stacked in rows reach their trunks on Metal4 lines that never cross. Terminals on one
+# net take the grid points in turn.
+def grid(device, x0, period, offsets, terminals, width=0.8):
+    band = device.bands["s"]
+    by_net = {}
+    for terminal, net in terminals:
+        by_net.setdefault(net, []).append(terminal)
+    for net, names in by_net.items():
+        count = 0
+        k = int((band.x1 - x0 - offsets[net]) // period)
+        while True:
+            x = x0 + offsets[net] + k * period
+            k += 1
+            if x + width / 2 > band.x2 - 0.2:
+                break
+            if x - width / 2 < band.x1 + 0.2 or not trunks.free(device.bands[names[count % len(names)]], net, x, width):
+                continue
+            trunks.drop(device.bands[names[count % len(names)]], net, x, width)
+            count += 1
+        assert count >= len(names), (net, band.x1, band.x2)
+
+
+# verticals of a small device: drain left, gate centre, source right, and the well tap
+# beside the gate when the bulk is apart
+def narrow(device, d, g, s, b=None):
     band = device.bands["g"]
     trunks.drop(device.bands["d"], d, band.x1 - 1.4)
     trunks.drop(device.bands["g"], g, (band.x1 + band.x2) / 2)
     trunks.drop(device.bands["s"], s, band.x2 + 1.4)
+    if b:
+        trunks.drop(device.bands["b"], b, band.x1 + 0.7)
 
 
-# verticals spread over a wide device, nets in turn
-def spread(device, nets, count, width=1.0):
-    band = device.bands["s"]
-    step = (band.x2 - band.x1 - 1.0) / (count * len(nets))
-    for i in range(count * len(nets)):
-        terminal, net = nets[i % len(nets)]
-        trunks.drop(device.bands[terminal], net, band.x1 + 0.5 + step * (i + 0.5), width)
+# NIC, ROWS ABOVE THE CHANNEL
+# SOURCE RESISTORS
+# One row of identical rppd units with a dummy at each end, tied to VDD, which LVS drops.
+# Series units turn at alternate ends, so each chain is joined on alternate pads.
+def chain(nets):
+    units = []
+    for i in range(len(nets) - 1):
+        pair = (nets[i], nets[i + 1])
+        units.append(pair if i % 2 == 0 else pair[::-1])
+    return units
 
+
+unit_cell = pcell("rppd", w=fmt(UNIT_W), l=fmt(UNIT_L), b="0")
+ref_chain = chain(["VDD"] + [f"SD{i}" for i in range(1, REF_UNITS)] + ["SD"])
+fixed_chain = chain(["VDD"] + [f"SF{i}" for i in range(1, FIXED_UNITS)] + ["SF"])
+node_chain = chain(["P"] + [f"PN{i}" for i in range(1, NODE_UNITS)] + ["N"])
+resistor_units = (
+    [("VDD", "VDD")] + [("VDD", "ST1")] * TAIL_UNITS + [("VDD", "SA")] * CM_TAIL_UNITS
+    + ref_chain + node_chain + fixed_chain[::-1] + [("VDD", "ST2")] * TAIL_UNITS + [("VDD", "VDD")]
+)
+UNIT_PITCH = UNIT_W + 1.0
+unit_x, unit_y = 4.0, ROW2_Y + 0.8
+pads = db.Region(unit_cell.begin_shapes_rec(layer["Metal1"])).each_merged()
+pads = sorted([(p.bbox().left / 1000, p.bbox().bottom / 1000, p.bbox().right / 1000, p.bbox().top / 1000) for p in pads], key=lambda p: p[1])
+unit_pads = {"top": pads[-1], "bottom": pads[0]}
+for i in range(len(resistor_units)):
+    place(half, unit_cell, unit_x + i * UNIT_PITCH, unit_y)
+    for pad in unit_pads.values():
+        ux = unit_x + i * UNIT_PITCH
+        vias(half, "Via1", ux + pad[0], unit_y + pad[1], ux + pad[2], unit_y + pad[3])
+for side, index, drop_x in (("top", 0, 0.3), ("bottom", 1, 1.7)):
+    pad = unit_pads[side]
+    first = 0
+    for i in range(1, len(resistor_units) + 1):
+        if i < len(resistor_units) and resistor_units[i][index] == resistor_units[first][index]:
+            continue
+        net = resistor_units[first][index]
+        strip = (unit_x + first * UNIT_PITCH + pad[0], unit_y + pad[1], unit_x + (i - 1) * UNIT_PITCH + pad[2], unit_y + pad[3])
+        for metal in ("Metal2", "Metal3"):
+            box(half, metal, *strip)
+        vias(half, "Via2", *strip)
+        if net in TRUNKS:
+            ends = {first, i - 1} if i - first > 4 else {first}
+            for j in sorted(ends):
+                trunks.drop(Band(*strip), net, unit_x + j * UNIT_PITCH + drop_x)
+        first = i
+resistor_right = unit_x + len(resistor_units) * UNIT_PITCH
 
 # RZ
 # Identical units in a row with a dummy at each end; the dummies are shorted to SZ.
 RZ_PITCH = RZ_W + 1.0
 rz_cell = pcell("rppd", w=fmt(RZ_W), l=fmt(RZ_L), b="0")
-rz_x, rz_y = 8.0, ROW2_Y + 1.0
+rz_x, rz_y = 10.0, ROW2_Y + 21.0
 units = RZ_UNITS + 2
 for i in range(units):
     place(half, rz_cell, rz_x + i * RZ_PITCH, rz_y)
@@ -336,27 +427,29 @@ for strip in (sz_strip, s2_strip):
 for end, ux in ((left_end, rz_x), (right_end - 0.3, rz_x + (units - 1) * RZ_PITCH)):
     box(half, "Metal2", min(end, ux), rz_y + top_pad[1], max(end + 0.3, ux + RZ_W), rz_y + top_pad[3])
     box(half, "Metal2", end, rz_y + bottom_pad[1], end + 0.3, rz_y + top_pad[3])
+# The Rz drops fall between the resistor row's own, whose units lie below.
 trunks.drop(Band(*sz_strip), "SZ", rz_x + 3.0)
 trunks.drop(Band(*sz_strip), "SZ", rz_x + 20.0)
 trunks.drop(Band(*s2_strip), "S2", rz_x + 8.0)
 trunks.drop(Band(*s2_strip), "S2", rz_x + 14.0)
 
-x = 44.0
-for net, w, ng in (("VBP", REF_DIODE_W, 1), ("SG", FIXED_W, 1), ("CS", CM_TAIL_W, 1)):
-    device = Placed(half, "pmos", w, BIAS_L, ng, x, ROW2_Y)
-    narrow(device, net, "VBP", "VDD")
-    x += 7.0
-for gate in ("P", "N"):
-    device = Placed(half, "pmos", CM_SIDE_W, BIAS_L, CM_SIDE_NG, x, ROW2_Y)
-    narrow(device, "DUMP", gate, "CS")
-    x += 7.0
-device = Placed(half, "pmos", CM_REF_W, BIAS_L, CM_REF_NG, x, ROW2_Y)
-narrow(device, "SG", "VBB", "CS")
-x += device.width + DEVICE_GAP
 
-tail_1 = Placed(half, "pmos", TAIL_W, BIAS_L, TAIL_NG, x, ROW2_Y)
-spread(tail_1, [("d", "S1"), ("s", "VDD"), ("g", "VBP")], 3)
-x += tail_1.width + DEVICE_GAP
+# TAILS
+# Four parts per tail stacked in one column, wells on VDD and sources on the rppd units.
+TAIL_PART_W, TAIL_PART_NG = TAIL_W / TAIL_PARTS, TAIL_NG // TAIL_PARTS
+tail_width = mos("pmos", TAIL_PART_W, BIAS_L, TAIL_PART_NG, tap="bulk")[1]["width"]
+
+
+def tail(x, drain, source):
+    offsets = {drain: 0.6, "VBP": 1.9, source: 3.2, "VDD": 4.5}
+    for row in range(TAIL_PARTS):
+        part = Placed(half, "pmos", TAIL_PART_W, BIAS_L, TAIL_PART_NG, x, ROW2_Y + row * ROW_PITCH, tap="bulk")
+        grid(part, x, 6.0, offsets, [("d", drain), ("g", "VBP"), ("s", source), ("b", "VDD")])
+
+
+x = resistor_right + DEVICE_GAP
+tail(x, "S1", "ST1")
+x += tail_width + DEVICE_GAP
 
 # CROSS-COUPLED PAIR
 # Four parts of each device, ABBA over BAAB, one well per part tied to its own source,
@@ -365,14 +458,17 @@ PART_W, PART_NG = PAIR_W / PAIR_PARTS, PAIR_NG // PAIR_PARTS
 PAIR_ROWS = ("ABBA", "BAAB")
 PAIR_NETS = {"A": ("S1", "P", "N"), "B": ("S2", "N", "P")}
 WELL_GAP = 3.0
+# The ntap1 PCell draws nBuLay under each tap, so the VDD dummies keep 3.2 um from the parts (NBL.c).
+DUMMY_GAP = 4.2
 part_width = mos("pmos", PART_W, PAIR_L, PART_NG)[1]["width"]
 dummy_width = mos("pmos", 2 * PART_W / PART_NG, PAIR_L, 2)[1]["width"]
+pair_x = x
 for row, pattern in enumerate(PAIR_ROWS):
-    y = ROW2_Y + row * 10.0
+    y = ROW2_Y + row * ROW_PITCH
     dummy = Placed(half, "pmos", 2 * PART_W / PART_NG, PAIR_L, 2, x, y)
     for terminal in "dgs":
         trunks.drop(dummy.bands[terminal], "VDD", x + dummy_width / 2)
-    column_x = x + dummy_width + WELL_GAP
+    column_x = x + dummy_width + DUMMY_GAP
     for kind in pattern:
         part = Placed(half, "pmos", PART_W, PAIR_L, PART_NG, column_x, y)
         source, drain, gate = PAIR_NETS[kind]
@@ -381,28 +477,52 @@ for row, pattern in enumerate(PAIR_ROWS):
         trunks.drop(part.bands["d"], drain, column_x + offsets[drain])
         trunks.drop(part.bands["g"], gate, column_x + offsets[gate])
         column_x += part_width + WELL_GAP
+    column_x += DUMMY_GAP - WELL_GAP
     dummy = Placed(half, "pmos", 2 * PART_W / PART_NG, PAIR_L, 2, column_x, y)
     for terminal in "dgs":
         trunks.drop(dummy.bands[terminal], "VDD", column_x + dummy_width / 2)
 x = column_x + dummy_width + DEVICE_GAP
-tail_2 = Placed(half, "pmos", TAIL_W, BIAS_L, TAIL_NG, x, ROW2_Y)
-spread(tail_2, [("d", "S2"), ("s", "VDD"), ("g", "VBP")], 3)
+tail(x, "S2", "ST2")
+
+# BIAS AND CM DEVICES
+# A row above the pair, each device over the free part of a pair column, where no pair
+# vertical runs.
+BIAS_DEVICES = [
+    [("pmos", REF_DIODE_W, REF_DIODE_NG, ("VBP", "VBP", "SD", "VDD")), ("pmos", FIXED_W, FIXED_NG, ("SG", "VBP", "SF", "VDD"))],
+    [("pmos", CM_TAIL_W, CM_TAIL_NG, ("CS", "VBP", "SA", "VDD"))],
+    [("pmos", CM_SIDE_W, CM_SIDE_NG, ("DUMP", "P", "CS", None)), ("pmos", CM_SIDE_W, CM_SIDE_NG, ("DUMP", "N", "CS", None))],
+    [("pmos", CM_REF_W, CM_REF_NG, ("SG", "VBB", "CS", None))],
+]
+for column, group in enumerate(BIAS_DEVICES):
+    x = pair_x + dummy_width + DUMMY_GAP + column * (part_width + WELL_GAP) + 11.5
+    for kind, w, ng, (d, g, s, b) in group:
+        device = Placed(half, kind, w, BIAS_L, ng, x, ROW2_Y + 2 * ROW_PITCH, tap="bulk" if b else "source")
+        narrow(device, d, g, s, b)
+        x += device.width + 5.0
+    assert x - 5.0 + 1.8 < pair_x + dummy_width + DUMMY_GAP + (column + 1) * (part_width + WELL_GAP) - 0.5, column
 
 
-# NIC, ROW BELOW THE CHANNEL
-device = Placed(half, "nmos", CM_DUMP_W, BIAS_L, 1, 12.0, ROW1_Y)
-trunks.drop(device.bands["d"], "DUMP", 12.0 - 1.2)
-trunks.drop(device.bands["g"], "DUMP", 12.0 + 0.585)
-trunks.drop(device.bands["s"], "VSS_RAIL", 12.0 + 2.6)
-device = Placed(half, "nmos", SINK_DIODE_W, BIAS_L, SINK_DIODE_NG, 20.0, ROW1_Y)
-trunks.drop(device.bands["d"], "SG", 20.0 + 0.6)
-trunks.drop(device.bands["g"], "SG", 20.0 + 0.6)
-trunks.drop(device.bands["s"], "VSS_RAIL", 20.0 + 2.6)
-x = 196.0
-for drain in ("P", "N"):
-    sink = Placed(half, "nmos", SINK_W, BIAS_L, SINK_NG, x, ROW1_Y)
-    spread(sink, [("d", drain), ("g", "SG"), ("s", "VSS_RAIL")], 4)
-    x += sink.width + DEVICE_GAP
+# NIC, ROWS BELOW THE CHANNEL
+# Sink parts four rows high, K1 and K2 side by side and swapped from row to row; XKD and
+# XDUMP in a column of their own at the outer edge. They are drawn after the rows above, so
+# that their grid skips the points where a vertical from above already runs.
+diode_x = 4.0
+diode = Placed(half, "nmos", SINK_DIODE_W, LONG_L, SINK_DIODE_NG, diode_x, ROW1_Y)
+diode_offsets = {"SG": 0.6, "DUMP": 1.9, "VSS_RAIL": 3.2}
+grid(diode, diode_x, 4.5, diode_offsets, [("d", "SG"), ("g", "SG"), ("s", "VSS_RAIL")])
+dump = Placed(half, "nmos", CM_DUMP_W, LONG_L, CM_DUMP_NG, diode_x, ROW1_Y + ROW_PITCH)
+grid(dump, diode_x, 4.5, diode_offsets, [("d", "DUMP"), ("g", "DUMP"), ("s", "VSS_RAIL")])
+
+SINK_PART_W, SINK_PART_NG = SINK_W / SINK_PARTS, SINK_NG // SINK_PARTS
+sink_width = mos("nmos", SINK_PART_W, LONG_L, SINK_PART_NG)[1]["width"]
+sink_x = diode_x + diode.width + DEVICE_GAP
+sink_offsets = {"P": 0.6, "N": 1.9, "SG": 3.2, "VSS_RAIL": 4.5}
+for row in range(SINK_PARTS * 2 // 2):
+    order = ("P", "N") if row % 2 == 0 else ("N", "P")
+    for column, drain in enumerate(order):
+        x = sink_x + column * (sink_width + DEVICE_GAP)
+        part = Placed(half, "nmos", SINK_PART_W, LONG_L, SINK_PART_NG, x, ROW1_Y + row * ROW_PITCH)
+        grid(part, sink_x, 8.0, sink_offsets, [("d", drain), ("g", "SG"), ("s", "VSS_RAIL")])
 
 
 # C_SH ARRAY
