@@ -503,9 +503,9 @@ for column, group in enumerate(BIAS_DEVICES):
 
 
 # NIC, ROWS BELOW THE CHANNEL
-# Sink parts four rows high, K1 and K2 side by side and swapped from row to row; XKD and
-# XDUMP in a column of their own at the outer edge. They are drawn after the rows above, so
-# that their grid skips the points where a vertical from above already runs.
+# One row per sink part, a part of K1 and one of K2 side by side and swapped from row to row;
+# XKD and XDUMP in a column of their own at the outer edge. They are drawn after the rows
+# above, so that their grid skips the points where a vertical from above already runs.
 diode_x = 4.0
 diode = Placed(half, "nmos", SINK_DIODE_W, LONG_L, SINK_DIODE_NG, diode_x, ROW1_Y)
 diode_offsets = {"SG": 0.6, "DUMP": 1.9, "VSS_RAIL": 3.2}
@@ -517,7 +517,7 @@ SINK_PART_W, SINK_PART_NG = SINK_W / SINK_PARTS, SINK_NG // SINK_PARTS
 sink_width = mos("nmos", SINK_PART_W, LONG_L, SINK_PART_NG)[1]["width"]
 sink_x = diode_x + diode.width + DEVICE_GAP
 sink_offsets = {"P": 0.6, "N": 1.9, "SG": 3.2, "VSS_RAIL": 4.5}
-for row in range(SINK_PARTS * 2 // 2):
+for row in range(SINK_PARTS):
     order = ("P", "N") if row % 2 == 0 else ("N", "P")
     for column, drain in enumerate(order):
         x = sink_x + column * (sink_width + DEVICE_GAP)
