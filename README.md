@@ -246,11 +246,11 @@ otherwise.
   separate ports of vocm_buffer and joined inside bias. Its Miller loop stays closed, and
   both TIAs' CMFB reference dividers load VOCM as in the receiver. In the loops run at tt
   (`signoff sim`, schematic) the loop gain is 37.5 dB at DC and crosses unity near 5 MHz.
-- Magic extracts the core one gate finger at a time (912 MOS devices), and rx_1g did not
-  finish in 20 minutes on that netlist. tools/merge_fingers.py merges fingers that share
-  their nets and width into multi-finger devices and keeps every coupling capacitor, and
-  signoff matches the merged netlist against the schematic in the same run
-  (doc/failures/finger_extraction_time.md).
+- Magic extracts the core one gate finger at a time (2,786 MOS devices, 912 with the
+  previous sizes), and rx_1g did not finish in 20 minutes even on the smaller netlist.
+  tools/merge_fingers.py merges fingers that share their nets and width into multi-finger
+  devices and keeps every coupling capacitor, and signoff matches the merged netlist against
+  the schematic in the same run (doc/failures/finger_extraction_time.md).
 - The RF route and the baseband node routes are drawn in the core, so their estimated loads
   (Cw_rf, Cw_bb*) have left cells/npath_rx.spice. The LO routes between lo_gen and the core,
   the TIA outputs and C_ac's bottom plate keep theirs.
