@@ -376,7 +376,7 @@ the input by the gain at LO + 5 MHz.
 
 .. image:: npath_core.png
 
-The drawn core, 754 x 683 um (doc/layout.md).
+The drawn core, 754 x 736 um (doc/layout.md).
 
 Error budget
 ------------
