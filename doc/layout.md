@@ -143,8 +143,8 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commit 64b6147 (the same layout
-as 139c97f), with the extracted core and the other blocks as schematics, and the same run
+`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commits 64b6147 to 8715d8a
+(one layout), with the extracted core and the other blocks as schematics, and the same run
 with `--schematic` (schematic core, without RF or baseband wire loads, since those routes are
 drawn in the core):
 
@@ -160,6 +160,8 @@ drawn in the core):
 | | S11 (dB) | -9.41 | -9.32 |
 | | image rejection (dB) | 39.6 | 39.6 |
 | | power (mW) | 13.21 | 13.02 |
+| rx_300m, ss_hot | gain (dB) | | 16.42 |
+| | S11 (dB) | | -11.78 |
 | nic_stopped, tt | kick decay (dB) | 50.0 | 50.0 |
 | noise, tt | noise figure estimate (dB) | 10.47 | 10.47 |
 | | NIC share of the output noise | 55.6% | 55.6% |
@@ -177,11 +179,12 @@ machine):
 | --- | --- | --- |
 | rx_1g, tt | 432.2 s | 822.5 s |
 | rx_1g, ss_hot | 298.5 s | 691.7 s |
+| rx_300m, ss_hot | | 403.8 s |
 | nic_stopped, tt | 3.6 s | 9.1 s |
 | noise, tt | 1.4 s | 2.1 s |
 
 The extracted core about doubles the time of rx_1g (1.9 times at tt, 2.3 times at ss_hot).
 With the previous sizes the two took about the same time. The merged netlist now holds 756
-coupling capacitors, 472 of them under 1 fF. rx_300m, desense and nic_running were not run
-on it yet, and the whole sign-off run of signoff/npath_rx.toml should be timed again before
+coupling capacitors, 472 of them under 1 fF. desense and nic_running were not run on it
+yet, and the whole sign-off run of signoff/npath_rx.toml should be timed again before
 CI relies on it.
