@@ -291,17 +291,27 @@ class Model:
         return clean - gain_db(wanted["out_i"], WANTED_EMF)
 
 
-def level_at(function, target, low, high, steps=8):
-    """The input between low and high at which a rising function reaches target, by bisection."""
-    if not function(low) < target <= function(high):
-        raise MeasError(f"{target:g} is not reached between {low:g} and {high:g}")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if function(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def level_at(function, target, low, high, step=3.0, steps=5):
+    """The input at which a rising function first reaches target, None if it stays below up to high.
+
+    The input rises from low in steps, so the function is never evaluated far past the
+    crossing, and the last step is bisected.
+    """
+    if function(low) >= target:
+        raise MeasError(f"{target:g} is already reached at {low:g}")
+    below = low
+    while below < high:
+        above = min(below + step, high)
+        if function(above) >= target:
+            for _ in range(steps):
+                middle = (below + above) / 2
+                if function(middle) < target:
+                    below = middle
+                else:
+                    above = middle
+            return (below + above) / 2
+        below = above
+    return None
 
 
 def crossing(x, y, target):
@@ -369,7 +379,7 @@ def linearity(args):
 
 CURVE_OFFSETS = [1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 15e6, 20e6, 30e6, 40e6, 50e6, 70e6, 100e6, 150e6, 200e6]
 BLOCKER_OFFSETS = [2e6, 3e6, 7e6, 10e6, 15e6, 20e6, 30e6, 40e6, 50e6, 70e6, 100e6]
-BLOCKER_RANGE_DBM = (-40.0, 10.0)
+BLOCKER_RANGE_DBM = (-40.0, 6.0)
 
 
 def write_record(path, header, rows, columns):
@@ -414,12 +424,9 @@ def curves(args):
         for blocker_offset in BLOCKER_OFFSETS:
             def drop(power):
                 return model.desense(power, blocker_offset=blocker_offset)
-            try:
-                point = level_at(drop, 1.0, *BLOCKER_RANGE_DBM)
-            except MeasError:
-                # a blocker that desenses by less than 1 dB at the top of the range
-                if drop(BLOCKER_RANGE_DBM[1]) >= 1.0:
-                    raise
+            point = level_at(drop, 1.0, *BLOCKER_RANGE_DBM)
+            # a blocker that desenses by less than 1 dB at the top of the range
+            if point is None:
                 point = np.inf
             rows.append([blocker_offset, point])
         write_record(out / "model_desense_point_1g.csv",

@@ -64,16 +64,25 @@ def test_output_swing_of_a_known_limit():
 def test_level_at_finds_the_crossing_of_a_rising_function():
     def drop(power):
         return 10 ** ((power + 3.0) / 10)
-    assert model.level_at(drop, 1.0, -40.0, 10.0, steps=12) == pytest.approx(-3.0, abs=0.02)
+    assert model.level_at(drop, 1.0, -40.0, 6.0, steps=10) == pytest.approx(-3.0, abs=0.02)
 
 
-def test_level_at_fails_when_the_target_is_not_bracketed():
+def test_level_at_never_looks_far_past_the_crossing():
+    seen = []
+
+    def drop(power):
+        seen.append(power)
+        return 10 ** ((power + 20.0) / 10)
+    assert model.level_at(drop, 1.0, -40.0, 6.0, steps=10) == pytest.approx(-20.0, abs=0.02)
+    assert max(seen) <= -20.0 + 3.0
+
+
+def test_level_at_reports_a_target_not_reached_and_fails_one_reached_at_the_start():
     def drop(power):
         return 10 ** ((power - 20.0) / 10)
+    assert model.level_at(drop, 1.0, -40.0, 6.0) is None
     with pytest.raises(MeasError):
-        model.level_at(drop, 1.0, -40.0, 10.0)
-    with pytest.raises(MeasError):
-        model.level_at(lambda power: 5.0, 1.0, -40.0, 10.0)
+        model.level_at(lambda power: 5.0, 1.0, -40.0, 6.0)
 
 
 def test_crossing_interpolates_the_first_rise_through_the_target():
