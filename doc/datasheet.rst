@@ -105,6 +105,13 @@ supply and temperature ranges were run outside sign-off on the schematic (doc/co
 Performance
 -----------
 
+Note that the figures in this section, and in the sections on the model, the error budget,
+power, LO emission and noise below, are those of the first receiver. The second receiver
+(gain-stage TIA, quieter NIC, VBB from the sink replica, redrawn core) has not signed off yet,
+and the README gives its first whole run (commit 62f7679). The model curves and their records
+in doc/records are of the second receiver (`make datasheet-curves` on commit 633d865), and the
+plots in doc/plots have not been redrawn from them.
+
 All figures in this section come from one whole run of `.ci/run` on a clean clone of commit
 fa040e6 with an empty HOME (signoff run of signoff/npath_rx.toml and signoff/npath_core.toml).
 Two more whole runs, on commits 22575f5 and ee13c20, gave the same value for every row and

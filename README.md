@@ -31,66 +31,78 @@ RFIN --C_ac--+-----------------+   +--v------------------------------- npath_cor
 
 ## Results
 
-Every figure below is from one whole run of `.ci/run` on a clean clone of commit fa040e6,
-with an empty HOME (`make check`, which signs off signoff/npath_rx.toml and
-signoff/npath_core.toml). The core's verdict was SIGNOFF OPEN. The receiver's was SIGNOFF FAIL
-for one reason only: the pending row of model_gain, which that run met, was still listed, and
-signoff fails a pending row under which nothing fails. The row has left signoff/pending since,
-and a second whole run on a clean clone of commit 22575f5 (the same circuits, testbenches and
-model) gave the same value for every row, with the verdicts SIGNOFF PASS for
-signoff/npath_rx.toml and SIGNOFF OPEN for signoff/npath_core.toml (MIM.gR, below).
-The Netlist column says what was simulated. "Extracted" means the drawn core (mixer and both
-NICs) extracted with its wiring capacitance, and lo_gen, the TIAs and bias as schematics with
-estimated wire loads. "Schematic" means the whole receiver as schematics with estimated wire
-loads (the loops and bias_startup testbenches wire the blocks' own parts with probes between
-them). "Model" means the real-number model under Verilator, fitted at that corner from block
-runs that read the extracted core. The mismatch rows use 8 fixed-seed samples at tt.
+Every figure below is from one whole run of `.ci/run` on a clean clone of commit 62f7679,
+with an empty HOME (`make check`, which signs off the three configurations in signoff/). It is
+the first whole run of the second receiver (a low-noise TIA, a quieter NIC, a VBB reference
+that follows the NIC sinks, and the redrawn core), and it did not sign off:
+
+- signoff/npath_rx.toml: SIGNOFF FAIL. Row nic_lo_running missed at ss_cold and ff_cold on
+  the common-mode part of its kick decay (doc/failures/nic_running_cm.md). rx_1g at ff_cold
+  and loops at ss_cold reached their time-outs, so their rows have no value at those corners
+  (doc/failures/ci_time_second.md).
+- signoff/npath_rx_crossed.toml: SIGNOFF FAIL. At ff MOS, 1.08 V and 125 C the TIA
+  common-mode loop has a loop gain of 0.57 at DC, so the loops testbench gives no margin there
+  (doc/failures/tia_load_sink_hot.md). These four rows are now listed in signoff/pending.
+- signoff/npath_core.toml: SIGNOFF OPEN on MIM.gR alone, as before.
+
+The commits after it raise the time-outs, list the crossed-corner loop rows in
+signoff/pending, and change the documents and the model's datasheet sweep. The circuits are
+those of the run. The Netlist column says what was simulated. "Extracted" means the drawn core
+(mixer and both NICs) extracted with its wiring capacitance, and lo_gen, the TIAs and bias as
+schematics with estimated wire loads. "Schematic" means the whole receiver as schematics with
+estimated wire loads (the loops and bias_startup testbenches wire the blocks' own parts with
+probes between them, so they read the TIA's schematic too). "Model" means the real-number
+model under Verilator, fitted at that corner from block runs that read the extracted core. The
+mismatch rows use 8 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Gain, LO 1.0 GHz (dB) | >= 10 | 18.29 | 16.00 | 17.04 | 19.84 | extracted | met |
-| Gain, LO 0.3 GHz (dB) | >= 10 | 18.58 | 16.62 | 17.73 | 20.14 | extracted | met |
-| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.53 | 24.52 | 25.04 | 22.37 | extracted | met |
-| S11, LO 1.0 GHz (dB) | <= -8 | -11.81 | -9.11 | -9.59 | -12.54 | extracted | met |
-| S11, LO 0.3 GHz (dB) | <= -8 | -13.62 | -11.67 | -12.77 | -13.18 | extracted | met |
-| Gain drop with a -8 dBm blocker (dB) | <= 1 | -0.06 | 0.09 | 0.18 | 0.04 | extracted | met |
-| TIA differential phase margin (deg) | >= 55 | 81.7 | 82.5 | 77.9 | 81.8 | schematic | met |
-| TIA common-mode phase margin (deg) | >= 55 | 81.3 | 82.4 | 82.1 | 79.5 | schematic | met |
-| NIC common-mode phase margin (deg) | >= 55 | 116.9 | 151.8 | 119.6 | 111.2 | schematic | met |
-| VOCM buffer phase margin (deg) | >= 55 | 81.5 | 83.8 | 82.1 | 78.6 | schematic | met |
-| Power, 2 GHz clock (mW) | <= 20 | 13.21 | | | | extracted | met |
-| Image rejection (dB) | >= 25 | 47.4 | 40.6 | 38.8 | 49.3 | extracted | met |
-| Kick decay, clock held (dB) | >= 20 | 45.3 | 33.2 | 38.1 | 56.9 | extracted | met |
-| Kick decay, LO running (dB) | >= 20 | 38.8 | 35.2 | 36.3 | 43.3 | extracted | met |
-| Kick decay, clock held, mismatch (dB) | >= 20 | 44.8 to 45.6 | | | | extracted | met |
-| I output offset, mean +- 3 sigma (mV) | within +-200 | -46.9 to 51.3 | | | | extracted | met |
-| Q output offset, mean +- 3 sigma (mV) | within +-200 | -45.9 to 69.9 | | | | extracted | met |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 18.71 | 16.11 | 17.39 | time-out | extracted | no value at ff_cold |
+| Gain, LO 0.3 GHz (dB) | >= 10 | 19.02 | 16.83 | 18.19 | 20.68 | extracted | met |
+| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.67 | 25.03 | 24.77 | time-out | extracted | no value at ff_cold |
+| S11, LO 1.0 GHz (dB) | <= -8 | -11.12 | -8.85 | -10.53 | time-out | extracted | no value at ff_cold |
+| S11, LO 0.3 GHz (dB) | <= -8 | -12.34 | -11.35 | -13.12 | -10.92 | extracted | met |
+| Gain drop with a -8 dBm blocker (dB) | <= 1 | 0.22 | 0.22 | 0.37 | 0.61 | extracted | met |
+| TIA differential phase margin (deg) | >= 55 | 83.1 | 83.9 | time-out | 82.6 | schematic | no value at ss_cold |
+| TIA common-mode phase margin (deg) | >= 55 | 81.2 | 93.9 | time-out | 73.2 | schematic | no value at ss_cold |
+| NIC common-mode phase margin (deg) | >= 55 | 89.6 | 91.2 | time-out | 87.7 | schematic | no value at ss_cold |
+| VOCM buffer phase margin (deg) | >= 55 | 80.8 | 83.2 | time-out | 77.4 | schematic | no value at ss_cold |
+| Power, 2 GHz clock (mW) | <= 20 | 15.40 | | | | extracted | met |
+| Image rejection (dB) | >= 25 | 46.0 | 39.5 | 37.4 | time-out | extracted | no value at ff_cold |
+| Kick decay, clock held (dB) | >= 20 | 51.2 | 42.3 | 45.1 | 62.0 | extracted | met |
+| Kick decay, LO running (dB) | >= 20 | 47.9 | 29.5 | 1.7 | -3.6 | extracted | missed at ss_cold and ff_cold |
+| Kick decay, clock held, mismatch (dB) | >= 20 | 51.0 to 51.3 | | | | extracted | met |
+| I output offset, mean +- 3 sigma (mV) | within +-200 | -10.8 to 15.0 | | | | extracted | met |
+| Q output offset, mean +- 3 sigma (mV) | within +-200 | -11.5 to 14.4 | | | | extracted | met |
 | Bias start-up (us) | <= 10 | 0 | 0 | 0.45 | 0 | schematic | met |
 | Bias start-up, mismatch (us) | <= 10 | 0 in all 8 | | | | schematic | met |
-| Model against transistors (dB) | <= 1 | 0.16 | | | | model, extracted | met |
-| Noise figure, estimate (dB) | stretch <= 9 | 20.18 | 20.45 | 20.20 | 20.11 | extracted | missed (stretch) |
-| Out-of-band IIP3 (dBm) | stretch >= 15 | 18.0 | 12.1 | 11.1 | 21.9 | model | missed at ss_hot and ss_cold (stretch) |
-| Core kick decay, clock held (dB) | >= 20 (core's own row) | 45.3 | 33.2 | | 56.9 | extracted | met |
+| Model against transistors (dB) | <= 1 | 0.15 | | | | model, extracted | met |
+| Noise figure, estimate (dB) | stretch <= 9 | 10.21 | 10.51 | 10.65 | 10.39 | extracted | missed (stretch) |
+| Out-of-band IIP3 (dBm) | stretch >= 15 | 15.2 | 11.2 | 10.8 | 14.9 | model | missed at ss_hot, ss_cold and ff_cold (stretch) |
+| Core kick decay, clock held (dB) | >= 20 (core's own row) | 51.2 | 42.3 | | 62.0 | extracted | met |
 
-A start-up time of 0 means that every bias output was within 5% of its final value before
-the supply reached 90% of vdd. The core's configuration runs at tt, ss_hot and ff_cold only.
-Its DRC is clean but for the kit's recommended total MIM area per chip (rule MIM.gR), which
-the core exceeds with 396,154 um^2 against 174,800 um^2, and which is listed in
-signoff/pending. Its LVS matches, and the planted layout fault is caught by LVS.
+The kick decays are the lower of the differential and the common-mode decay. The
+differential decay with the LO running is 43.4 to 47.9 dB at every corner. A start-up time of
+0 means that every bias output was within 5% of its final value before the supply reached 90%
+of vdd. At the two crossings of signoff/npath_rx_crossed.toml the bias start-up reads 0 us
+(ff MOS, 1.08 V, 125 C) and 0.66 us (ss MOS, bcs, 1.08 V, -40 C), and the loops at ss MOS with
+bcs passives give 81.5, 55.5, 94.7 and 78.4 degrees (TIA differential, TIA common mode, NIC
+common mode, VOCM). In the same run the planted VOCM and TIA faults were caught, and so was
+the core's layout fault.
 
-Against the last schematic run (commit 845d162), the extracted core moves gain, rejection and
-S11 by 0.18 dB at most (S11 at ff_cold), and the tightest row, S11 at ss_hot, by 0.02 dB. The
-image rejection moves both ways, from 51.9 to 47.4 dB at tt and from 38.6 to 49.3 dB at
-ff_cold, and keeps at least 13.8 dB of margin. Its cause was not traced. doc/layout.md has
-the core's floorplan, matching and RF budget.
+The core's configuration runs at tt, ss_hot and ff_cold only. Its DRC is clean but for the
+kit's recommended total MIM area per chip (rule MIM.gR), which the core exceeds with
+396,154 um^2 against 174,800 um^2, and which is listed in signoff/pending. Its LVS matches.
+The redrawn core is 754 x 736 um, and its RF net carries 112.7 fF of wiring
+(doc/layout.md).
 
 ![npath_core layout](doc/npath_core.png)
 
-The model tracks the extracted receiver within 0.25 dB of gain and S11 and 0.4 dB of rejection
-at every corner (doc/datasheet.rst). Its gain drop with a -8 dBm blocker at LO + 40 MHz is
-0.07 dB at tt, where the desense testbench reads -0.06 dB on the extracted core (a slight rise
-of the wanted gain). Both are from the run above. The out-of-band IIP3 misses its stretch row
-at ss_hot and ss_cold, where the switch's third-order term sets most of the product.
+The model tracks the extracted receiver within 0.15 dB of gain at tt (model_agreement). Its
+gain drop with a -8 dBm blocker at LO + 40 MHz is 0.40 dB at tt, where the desense testbench
+reads 0.22 dB. Both are from the run above. The out-of-band IIP3 misses its stretch row at
+ss_hot, ss_cold and ff_cold, where the TIA gain stage's and the switch's third-order terms set
+most of the product.
 
 ## Model
 
@@ -114,58 +126,68 @@ one), fits the parameters (meas/fits.py), and runs the model:
   with a -8 dBm blocker at LO + 40 MHz.
 
 The records too long for CI come from the model at tt: gain, node response and S11 against
-offset at both LOs, the blocker sweep and the IIP3 sweep (`make datasheet-curves`, into
-doc/records). doc/datasheet.rst lists the block runs and the parameters at tt.
+offset at both LOs, the blocker sweep, the blocker power for 1 dB of desensitization against
+blocker offset and the IIP3 sweep (`make datasheet-curves`, into doc/records). `make
+desense-point` adds the transistor points at LO + 40 MHz. doc/datasheet.rst lists the block
+runs and the parameters at tt.
 
-## Corners outside sign-off
+## Crossed corners
 
-The crossed corners of the specification's ranges, rx_1g under mismatch and the divider's
-start from power-up were run outside CI on the schematic (doc/corners.md). The receiver does
-its job at every crossed corner, the image rejection stays at or above 37.5 dB over the 8
-mismatch seeds, and the divider runs in order from a 0.94 to 1.00 V supply before the supply
-settles. One crossed-corner case is open and listed in signoff/pending. At ff MOS, 1.08 V
-and 125 C the NIC common-mode loop has 0.85 of loop gain at DC, so it has no unity crossing
-and no phase margin can be given. The sinks sit at the edge of triode there
-(doc/failures/nic_cm_gain_hot.md). The bias start-up at ss MOS with bcs resistors and
-capacitors, 1.08 V and -40 C, failed with the first VBB reference and passes with the second
-(doc/failures/vbb_crossed_corner.md).
+Two crossings of the specification's ranges once failed a short testbench with the first
+receiver: the NIC common-mode loop had no loop gain at ff MOS, 1.08 V and 125 C
+(doc/failures/nic_cm_gain_hot.md), and VBB settled 13% high at ss MOS with bcs passives,
+1.08 V and -40 C (doc/failures/vbb_crossed_corner.md). Both are mended, and
+signoff/npath_rx_crossed.toml holds the loops and bias_startup testbenches to the locked
+limits at those two corners in CI. The other crossings, rx_1g under mismatch and the
+divider's start from power-up are runs outside CI (doc/corners.md), recorded there on the
+first receiver's schematic and not yet run again on the second.
 
 ## Error budget
 
 All figures in this section are at tt. Gain, rejection and the noise split come from the
 rx_1g and noise runs of the sign-off run above, on the extracted core, whose post scripts also
 read the differential I nodes (node_gain_db, node_rejection_db) and integrate each device's
-output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on commit 60e9e02,
+output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on commit 3025582,
 which runs rx_1g on the schematic core and again with Cs left out of a copy of nic_core, so
 that the NIC keeps its bias and its CM loop but synthesizes no negative RC. It is a schematic
 figure, because the extracted core has no nic_core to edit.
 
 | Quantity | Source to node | NIC share of it | TIA, node to output | Receiver |
 | --- | --- | --- | --- | --- |
-| Gain at LO + 5 MHz, dB | 4.07 | +0.70 | 14.22 | 18.29 |
-| Rejection of LO + 40 MHz, dB | 10.29 | -1.29 | 13.24 | 23.53 |
-| S11 at LO + 5 MHz, dB | | -3.20 | | -11.81 |
+| Gain at LO + 5 MHz, dB | 3.41 | +0.71 | 15.30 | 18.71 |
+| Rejection of LO + 40 MHz, dB | 9.86 | -1.24 | 13.81 | 23.67 |
+| S11 at LO + 5 MHz, dB | | -2.74 | | -11.12 |
 
-| Block | Share of output noise power, tt |
+| Block | Share of output noise power, tt | Units of the source's noise |
+| --- | --- | --- |
+| core (NIC sinks, tails, pair and node load, extracted) | 57.2% | 5.5 |
+| tia (gain stage pair, R_m, loads, R_F, output stage) | 31.0% | 3.0 |
+| source (R_s over gamma) | 10.4% | 1 |
+| held-on switches (R_on over gamma) | 1.4% | 0.13 |
+| bias, ADC load | under 0.1% | |
+
+The noise figure estimate is 10.21 dB at tt (LTI part 9.30 dB plus 0.91 dB of harmonic
+folding), down from 20.53 dB for the first receiver on the corrected noise testbench. The
+stretch row (9 dB) is missed by 1.2 to 1.6 dB over the corners after three recorded attempts.
+The NIC's sinks now carry most of the noise, because their bias current passes through the
+node at the V_DSAT that the node's headroom allows (doc/noise_figure.md).
+
+| Block | Supply power at tt (mW) |
 | --- | --- |
-| tia (input pair, its loads and degeneration) | 88.0% |
-| core (NIC tails and sinks, extracted) | 10.9% |
-| source (R_s over gamma) | 1.0% |
-| held-on switches, bias, ADC load | under 0.1% |
+| lo_gen | 3.90 |
+| core (both NICs) | 4.23 |
+| both TIAs | 7.11 |
+| bias | 0.16 |
+| receiver | 15.40 |
 
-The noise figure estimate is 20.18 dB at tt (LTI part 19.3 dB plus 0.91 dB of harmonic
-folding). The TIA dominates because its input pair is degenerated for linearity and carries
-only 40 uA per side, so its input-referred noise is several times that of the 247 Ohm source
-equivalent. The stretch row (9 dB) is far off, and a quieter TIA input stage is the first
-step towards it.
+The power split is from `make power-split` on commit f4ed138 (extracted core), whose circuits
+are those of the sign-off run.
 
-The NIC adds 0.70 dB of gain and improves S11 by 3.20 dB, but it takes
-1.29 dB of rejection away at 40 MHz. The model gives the same two shares at tt with its NIC
-pair turned off (nic_gm = 0, `make datasheet-curves`). Its zero 1/(2 pi C_n R_n) lies near 29 MHz, so at
-40 MHz it is already a negative resistance that raises the node impedance. Moving the zero
-past 40 MHz needs about 200 mS in the pair, which does not fit the power row. The 40 MHz
-rejection therefore comes from the shunt capacitors and the TIA, as the plan's review
-expected.
+The NIC adds 0.71 dB of node gain and improves S11 by 2.74 dB, but it takes 1.24 dB of
+rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 30 MHz, so at 40 MHz it is
+already a negative resistance that raises the node impedance. Moving the zero past 40 MHz
+needs about 200 mS in the pair, which does not fit the power row. The 40 MHz rejection
+therefore comes from the shunt capacitors and the TIA, as the plan's review expected.
 
 ## Blocks
 
@@ -175,8 +197,8 @@ expected.
 | rf_coupling | cells/rf_coupling.spice | RFIN RF VSS | C_ac (100 pF) and the 0.47 pF load of its bottom plate at RFIN |
 | npath_core | cells/npath_core.spice | RF LO0 LO90 LO180 LO270 BBI_P BBI_N BBQ_P BBQ_N VBB IB_NIC_I IB_NIC_Q VDD VSS | mixer and two nic, drawn by layout/npath_core.py (doc/layout.md) |
 | lo_gen | cells/lo_gen.spice | CLK2X LO0 LO90 LO180 LO270 VDD VSS | clock buffer, divide-by-two of two static latches, four AND gates with tapered drivers |
-| mixer | cells/mixer.spice | RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS | four 160 um NMOS switches and four 130 pF shunt capacitors |
-| nic | cells/nic.spice | P N VBB IBIAS VDD VSS | nic_core (pair, Cs 38 pF, Rz 30 Ohm as eight units, tails, sinks) and nic_cm (CM amplifier) |
+| mixer | cells/mixer.spice | RF LO0 LO90 LO180 LO270 BBI_P BBQ_P BBI_N BBQ_N VSS | four 180 um NMOS switches and four 130 pF shunt capacitors |
+| nic | cells/nic.spice | P N VBB IBIAS VDD VSS | nic_core (pair, Cs 38 pF, Rz 30 Ohm as eight units, rppd-degenerated tails, long-channel sinks, node load) and nic_cm (CM amplifier) |
 | tia | cells/tia.spice | INP INN OUTP OUTN VOCM IBIAS VDD VSS | tia_ota (low-noise gain stage and Miller integrator), tia_cmfb, tia_fb (R_F 2.5 kOhm, C_F 24 pF) |
 | bias | cells/bias.spice | VDD VSS IB_NIC_I IB_NIC_Q IB_TIA_I IB_TIA_Q VBB VOCM | bias_ref (constant-gm and flat-current cores with start-up, current outputs, VBB) and vocm_buffer |
 
@@ -206,19 +228,24 @@ otherwise.
   21 pF is 33 MHz at tt and 22 MHz at ss_hot, above the first TIA's 27 and 21 MHz, because
   S11 at ss_hot needs it. Each input adds 2.7 pF to its baseband node at tt (fit of tia_ac),
   and VOCM and IBIAS see the same loads as before. Both TIAs take 7.1 mW at tt (operating
-  point of a scratch testbench). In the noise testbench at tt the TIA gives 3.15 units of
-  the source's noise against 91, and the estimate falls from 20.5 to 12.7 dB. The 1.1-unit
-  target is out of reach (doc/failures/tia_noise_target.md).
-- The NIC pair carries about 1.1 mA per device and gives 17.6 mS, not 23 mS (operating point
-  of a scratch testbench at tt during design, not committed). A short-channel
-  PMOS does not reach 23 mS at that current, and the extra current does not fit the power
-  row. R_n is therefore about 72 Ohm instead of 58 Ohm. The rejection row is still met at
-  every corner, because at 40 MHz the rejection comes mostly from C_sh and the TIA.
+  point of a scratch testbench). In the noise testbench at tt the TIA gives about 3 units of
+  the source's noise against 91. The 1.1-unit target is out of reach
+  (doc/failures/tia_noise_target.md, doc/noise_figure.md).
+- The NIC pair is 1200 um per device at 0.81 mA and gives 18.0 mS at tt (operating point of
+  a scratch testbench, schematic), so it runs nearer weak inversion than the first
+  receiver's 400 um pair at 1.1 mA. The tails carry ten 2.1 kOhm rppd units each in their
+  sources (about 0.17 V), and the sinks are 1100 um at L = 2 um against flicker noise. Their
+  V_DSAT is 0.144 V at tt and 0.186 V at ss_hot. The long sinks load each node with 0.7 mS
+  less than the first receiver's, which cost 1.1 dB of S11 at ss_hot, so two rppd units in
+  series across P and N give back 0.47 mS per node for the differential signal and carry no
+  DC current (doc/failures/nic_node_conductance.md). The NIC still gives 5.5 units of the
+  source's noise, against a target of 3.5 (doc/failures/nic_noise_floor.md).
 - The NIC CM loop steers the sinks through a diode-connected NMOS, so the CM amplifier adds a
   current to a fixed share instead of driving the sink gates directly. Its loop gain is low
-  at DC (about 2 in the loops testbench at tt), because R_F to the TIA output is the only DC
-  load on the node. In a scratch testbench during design the node CM sat between 1 mV below
-  and 16 mV above VBB over the four corners.
+  at DC (about 3 in the loops testbench at tt), because R_F to the TIA output is the only DC
+  load on the node. With the clock held the node CM sits between 20 mV below and 29 mV above
+  VBB over the locked and crossed corners, which leaves the sinks 26 mV over saturation at
+  ff MOS, 1.08 V and 125 C and at least 59 mV elsewhere (doc/failures/sink_margin_hot.md).
 - Half of each bias current is constant-gm, half comes from a V_GS/R loop. A purely
   constant-gm current varied from 0.67 to 1.22 of its tt value over the corners in the bias
   block testbench during design, which does not fit the 25% window. The TIA's f_u therefore
@@ -237,7 +264,8 @@ otherwise.
   points (doc/failures/cpu_time.md).
 - The noise testbench is a baseband equivalent. ngspice has no periodic noise analysis, so
   each baseband node is fed from the source as the mixer translates it (R_s over
-  gamma = 2/pi^2, through a held-on switch of the mixer's size), and the 0.91 dB that
+  gamma = 2/pi^2, through a held-on switch of R_on over gamma, a fifth of the mixer's
+  width), and the 0.91 dB that
   harmonic folding of the source noise adds in a four-phase mixer (pi^2/8) is added to the
   .noise figure. It is an estimate and says so.
 - The loops testbench finds each held state of the divider by ngspice's transient operating
@@ -269,28 +297,31 @@ otherwise.
 | rx_300m | benches/rx_300m.sp | transient, LO 0.3 GHz, tone at +5 MHz | gain_db, s11_db, node_gain_db, lo_emission_{1,2,4}x_dbm |
 | desense | benches/desense.sp | two transients, without and with a -8 dBm blocker at +40 MHz | gain_db, gain_blocked_db, gain_drop_db |
 | loops | benches/loops.sp (from tools/make_loops_deck.py) | AC by Tian's method, clock held, all four divider states | pm_tia_dm_deg, pm_tia_cm_deg, pm_nic_cm_deg, pm_vocm_deg |
-| nic_stopped | benches/nic_stopped.sp | transient, clock held, differential kick | decay_db, offset_i_mv, offset_q_mv |
-| nic_running | benches/nic_running.sp | transient, LO 1.0 GHz, differential kick | decay_db |
+| nic_stopped | benches/nic_stopped.sp | transient, clock held, kick at one node of each pair | decay_dm_db, decay_cm_db, decay_db, offset_i_mv, offset_q_mv |
+| nic_running | benches/nic_running.sp | transient, LO 1.0 GHz, kick at one node of each pair | decay_dm_db, decay_cm_db, decay_db |
 | bias_startup | benches/bias_startup.sp | transient, supply ramp from 0 V in 10 us, 20 us past it | settle_us, final VBB, VOCM and the four currents |
 | noise | benches/noise.sp | .noise, switches held on | nf_db (estimate), nf_lti_db, each block's share of the output noise |
 | model_agreement | command: python3 -m meas.model agreement (tt) | block runs of benches/model, the model, and benches/model/rx_agreement.sp (transient, LO 1.0 GHz, tone at +5 MHz) | model_gain_db, rx_gain_db, gain_error_db |
 | model_linearity | command: python3 -m meas.model linearity | block runs of benches/model and the model | gain_db, rejection_db, s11_db, iip3_dbm, iip3_without_{nic,tia,switch}_dbm, gain_drop_db |
-| core_kick | benches/core_kick.sp (signoff/npath_core.toml) | transient, clock held, differential kick, lo_gen, tia and bias as schematics around the extracted core | decay_db |
+| core_kick | benches/core_kick.sp (signoff/npath_core.toml) | transient, clock held, kick at one node of each pair, lo_gen, tia and bias as schematics around the extracted core | decay_dm_db, decay_cm_db, decay_db |
+| desense_point | benches/desense_point.sp (sweeps/desense_point.toml, outside CI) | transient, LO 1.0 GHz, blocker of blocker_dbm at +40 MHz | gain_db |
 
 The benches feed the receiver from a 50 Ohm port, clock it at twice the LO through 50 Ohm
 with 30 ps edges, and load every TIA output with the ADC model (100 Ohm rppd in series with
 1 pF cap_cmim). Tones fall on whole periods of a 200 ns window. The figures are computed by
 the meas package (Python on numpy), which the decks call as post scripts.
 
-The kick benches step 0.5 pF kit capacitors at the four baseband nodes by 1 V, with opposite
-signs on the two sides of each pair. The early window starts 5 ns after the step. With the LO
+The kick benches step a 0.5 pF kit capacitor at the P node of each pair by 1 V, and the N
+nodes carry the same capacitor to ground, so both the differential and the common mode of
+each pair ring. Each bench reads the decay of P - N and of (P + N)/2, and decay_db is the lower
+of the two over both pairs. The early window starts 5 ns after the step. With the LO
 running, the last LO period before the kick is repeated over the whole record and
 subtracted, so ringing that does not decay is not cancelled against a copy of itself.
 
 ## Sign-off and tests
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice 45,
-KLayout, Verilator 5 and the IHP SG13G2 kit under PDK_ROOT. Two configurations are signed off:
+KLayout, Verilator 5 and the IHP SG13G2 kit under PDK_ROOT. Three configurations are signed off:
 
 - signoff/npath_rx.toml runs every receiver bench at the four corners of the specification
   (tt, ss_hot, ss_cold, ff_cold), with 8 fixed-seed mismatch samples at tt on nic_stopped and
@@ -299,6 +330,9 @@ KLayout, Verilator 5 and the IHP SG13G2 kit under PDK_ROOT. Two configurations a
 - signoff/npath_core.toml checks the drawn core: the kit's DRC, LVS by Magic and netgen,
   capacitance extraction, the clock-held kick decay of core_kick at tt, ss_hot and ff_cold,
   and the planted layout fault, which LVS must catch.
+- signoff/npath_rx_crossed.toml runs loops and bias_startup at the two crossings of the
+  specification's ranges where they once failed (ff MOS with typical passives at 1.08 V and
+  125 C, ss MOS with bcs passives at 1.08 V and -40 C), against rows at the locked limits.
 
 The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending. signoff's own tables say
@@ -311,7 +345,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 | --- | --- |
 | `make figures` | draws and extracts the core, then prints the main figures of the receiver at tt (rx_1g and rx_300m) |
-| `make check` | runs the tests (pytest on the meas package), builds the model and draws and extracts the core side by side, then runs `signoff run` on both configurations side by side |
+| `make check` | runs the tests (pytest on the meas package), builds the model and draws and extracts the core side by side, then runs `signoff run` on every configuration in signoff/ side by side |
 
 `make check` is the test command that .ci/run calls. Other targets:
 
@@ -320,47 +354,36 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | writes build/gds/npath_core.gds |
 | `make extracted` | extracts the core and merges its gate fingers into build/extracted/npath_core_merged.spice |
 | `make layout-png` | redraws doc/npath_core.png |
-| `make crossed-corners`, `make rx-mismatch`, `make divider-start` | the crossed corners, rx_1g under mismatch and the divider's start from power-up, outside CI (doc/corners.md) |
+| `make crossed-corners`, `make rx-mismatch`, `make divider-start` | the other crossed corners, rx_1g under mismatch and the divider's start from power-up, outside CI (doc/corners.md) |
 | `make nic-share` | the NIC's share of gain, rejection and S11 at tt, on the schematic core |
 | `make bench-times` | the time that each ngspice run of the last sign-off run reports |
 | `make model` | builds the model's Verilator testbench into build/model/npath_rx_tb |
 | `make power-split` | supply power by block at tt (benches/power_split.sp, outside CI) |
 | `make datasheet-curves` | model sweeps at tt into doc/records (sweeps/datasheet.toml, outside CI) |
+| `make desense-point` | transistor gain against blocker power at LO + 40 MHz, tt, into doc/records/transistor_desense_1g.csv (sweeps/desense_point.toml, outside CI) |
 | `make datasheet-values` | copies a sign-off run's row values into doc/records/signoff_values.csv (VALUES and VALUES_RUN name the run) |
 | `make datasheet-plots` | draws doc/plots from doc/records (installs matplotlib from requirements-doc.txt) |
 
-The sign-off run above took 1632 s of wall time on 8 cores (27.2 min), from the pip install to
-the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and LVS,
-and both configurations side by side. Two more whole runs on clean clones, on 22575f5 and on
-ee13c20, did the same work with the same values and verdicts (SIGNOFF PASS for the receiver,
-SIGNOFF OPEN for the core) in 1787 s and 1994 s. Each ngspice run was that much slower in
-the later runs (rx_1g at tt reported 838 s, 914 s and 1004 s), so the machine's speed sets the
-spread. The third run took 33.2 minutes, over the 30 minutes that CI aims at, and CI has
-no margin left for more testbenches without cutting the CPU time of desense, nic_running or
-rx_1g. signoff starts the benches in the order of the locked rows, which would leave
-nic_running to start last, so `make check` lets it run twelve benches at once
-(SIGNOFF_JOBS), each on one thread (doc/failures/ci_time_model.md). The minutes below are
-the elapsed time that each ngspice run of the first run reports, with twelve runs sharing the
-8 cores, so they are about half as long again as the same runs eight at a time:
+The whole run above took 3299 s of wall time on 8 cores (55 min), from the pip install to the
+last verdict, with the tests, the model build, the core's drawing, extraction, DRC and LVS,
+and the three configurations side by side, against 1632 to 1994 s for the first receiver.
+Four ngspice runs of other work shared the machine during its first 25 minutes. The second
+receiver's netlists are larger, and CI is far over the 30 minutes that it aims at
+(doc/failures/ci_time_second.md). The minutes below are the elapsed time that each ngspice run
+of that run reports, with twelve runs sharing the 8 cores:
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| desense (two transients) | 20.7 | 18.4 | 19.9 | 22.1 |
-| rx_1g | 14.0 | 10.7 | 10.3 | 15.4 |
-| nic_running | 14.6 | 13.8 | 14.2 | 14.8 |
-| model_agreement (its receiver run) | 12.6 | | | |
-| model_agreement (block runs) | 0.8 | | | |
-| rx_300m | 6.5 | 6.1 | 6.8 | 7.8 |
-| loops | 2.9 | 2.6 | 14.5 | 3.0 |
-| model_linearity (block runs) | 0.7 | 0.8 | 0.7 | 0.7 |
-| bias_startup | 0.2 (1.7 for the 8 samples) | 0.2 | 0.2 | 0.3 |
-| nic_stopped | 0.1 (1.2 for the 8 samples) | 0.2 | 0.2 | 0.1 |
-| noise | 0.0 | 0.0 | 0.0 | 0.0 |
+| desense (two transients) | 40.4 | 37.7 | 41.6 | 43.3 |
+| nic_running | 28.5 | 26.3 | 27.5 | 28.9 |
+| rx_1g | 28.2 | 22.3 | 23.8 | over 30, stopped |
+| model_agreement (its receiver run) | 24.2 | | | |
+| rx_300m | 15.4 | 13.4 | 16.4 | 15.8 |
+| loops | 3.4 | 2.8 | over 20, stopped | 4.1 |
+| bias_startup, nic_stopped, noise | under 0.3 each | | | |
 
-Each model run under Verilator takes about 0.6 s, and model_linearity makes 14 of them. The
-planted faults reran bias_startup and nic_stopped at the four corners in 20 s. loops at
-ss_cold spends most of its time in the transient operating points of the four held divider
-states.
+loops at ss_cold_low_bcs (signoff/npath_rx_crossed.toml) took 23.0 minutes, most of it in
+the transient operating points of the four held divider states.
 
 ## Planted faults
 
@@ -370,19 +393,17 @@ states.
 | Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
 | TIA Miller capacitors drawn with l=816u instead of 81.6u (100 pF instead of 10 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
 
-In the sign-off run of commit fa040e6 all three were caught. The VOCM fault left VOCM at 0.32 V
-and bias_startup at the whole 30 us run at every corner, the pair pattern failed LVS of the
-core, and the Miller slip cut the clock-held kick decay to 15.1 to 18.4 dB.
+In the whole run of commit 62f7679 all three were caught. The VOCM fault left VOCM at 0.33 to
+0.37 V and bias_startup at the whole 30 us run at every corner, the pair pattern failed LVS of
+the core, and the Miller slip (100 pF instead of 10 pF) cut the clock-held kick decay to
+19.1, 17.6 and 18.1 dB at tt, ss_hot and ss_cold. At ff_cold it read 21.5 dB, so that corner
+alone does not catch it.
 
 The Miller slip is in a block that the model reads through its AC run, so it moves the model
-too. model_linearity at tt with the patch applied (`signoff sim signoff/npath_rx.toml
-model_linearity --corner tt` on a copy of commit a86d983) gave a model gain of 3.94 dB,
-rejection of 14.0 dB and S11 of -5.1 dB, against 18.14 dB, 23.27 dB and -11.91 dB without it.
+too. On the first TIA, model_linearity at tt with the patch applied (`signoff sim
+signoff/npath_rx.toml model_linearity --corner tt` on a copy of commit a86d983) gave a model
+gain of 3.94 dB against 18.14 dB without it. That run was not repeated on the gain-stage TIA.
 Its fault entry reruns only nic_lo_stopped, the shortest row that it fails.
-
-The slip was rewritten for the gain-stage TIA (C_c of 10 pF). On a patched copy of commit
-c5ed930, nic_stopped read a decay of 17.9, 18.5, 15.8 and 19.7 dB at tt, ss_hot, ss_cold and
-ff_cold, against 48.3, 37.2, 42.0 and 61.8 dB without the patch (extracted core).
 
 ## References
 
