@@ -9,7 +9,7 @@ noise power at LO + 5 MHz in units of the source's own output noise, so each par
 its F - 1.
 
 The stretch row asks for at most 9 dB at every corner. We missed it after three attempts, and
-the best figure is the one signed off now (README, results table).
+the best figure is printed in the README's results table.
 
 ## Attempts
 
