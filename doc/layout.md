@@ -80,8 +80,8 @@ Every port is labelled on its pin layer in the top cell.
   the pair.
 - Sinks. Each row holds one part of K1 and one of K2, in the order K1 K2, K2 K1, K1 K2, K2 K1,
   so both devices have the same mean position and the same neighbours.
-- Source resistors. One row of 30 identical rppd units (2 x 16.2 um) at 3 um pitch per NIC,
-  in the order dummy, RT1 (10), RA, RD1 to RD4, RN, RF2, RF1, RT2 (10), dummy. RT1 and RT2
+- Source resistors. One row of 31 identical rppd units (2 x 16.2 um) at 3 um pitch per NIC,
+  in the order dummy, RT1 (10), RA, RD1 to RD4, RN1 and RN2, RF2, RF1, RT2 (10), dummy. RT1 and RT2
   are each ten units in parallel, symmetric about the middle of the row. Series units (RD, RF)
   turn at alternate ends. The two dummies have both ends at VDD, and LVS drops them.
 - Rz. Ten identical rppd units of 2 x 1.6 um at 3 um pitch. The eight inner units are in
@@ -125,7 +125,10 @@ match fails, and so does every bench that instantiates the core.
 
 ## Sign-off of the core
 
-`signoff run signoff/npath_core.toml -j 3` on commit 139c97f ended in SIGNOFF OPEN:
+`signoff run signoff/npath_core.toml -j 3` on commit 139c97f ended in SIGNOFF OPEN, with one
+node-load unit (RN) per NIC. The whole run of commit 62f7679, with the two units of
+cells/nic.spice (RN1 and RN2), gave the same verdict, a wiring total of 10,805 fF and a kick
+decay of 51.2, 42.3 and 62.0 dB at tt, ss_hot and ff_cold. The table is from 139c97f:
 
 | Check | Result |
 | --- | --- |
