@@ -25,5 +25,13 @@ its width and the CMFB diodes scaled with it, put XK 20 to 170 mV into saturatio
 of the nine locked and crossed corners, but it was still in triode at ff MOS, 1.08 V and
 125 C, and the output common mode sat 40 to 80 mV above VOCM. It was not adopted.
 
-Open: the gain stage needs headroom under its loads at every corner, so that its common-mode
-loop keeps its gain. The row stays failing until that is designed and the whole run repeated.
+The same testbench with the kick step set to 0 V (scratch copy of commit 80e14ab, extracted
+core, post script left out) shows the same step: at ff_cold the node common mode rises from
+250.3 to 254.9 mV and the TIA output common mode from 660.6 to 672.4 mV between 190 and
+310 ns, and at ss_cold both start to rise after 430 ns. So the step is not the kick's
+response. The receiver's common mode is still moving with the LO running long after the
+150 ns at which the kick comes, and the common-mode reading sees that settling.
+
+Open: find what sets that slow common-mode move (the TIA common-mode loop with XK at the edge
+of triode is the first suspect), give the gain stage headroom under its loads at every corner,
+and repeat the whole run. The row stays failing until then.
