@@ -57,8 +57,24 @@ XADC33 qoutn3 0 adc_load
 set num_threads=1
 * Operating points by a 2 us transient from the nodesets. Gmin and source stepping
 * leave the divider latches at their metastable midpoint with no LO phase high.
+* Which state the latches keep is a race against the rest of the receiver in that
+* transient, so a state that comes out wrong is tried again with another step.
 optran 0 0 0 10n 2u 0
 op
+let half = v(vdd) / 2
+let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
+if lost > 0
+optran 0 0 0 5n 2u 0
+op
+let half = v(vdd) / 2
+let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
+end
+if lost > 0
+optran 0 0 0 20n 2u 0
+op
+let half = v(vdd) / 2
+let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
+end
 wrdata phases.txt v(xr0.lo0) v(xr0.lo90) v(xr0.lo180) v(xr0.lo270) v(xr1.lo0) v(xr1.lo90) v(xr1.lo180) v(xr1.lo270) v(xr2.lo0) v(xr2.lo90) v(xr2.lo180) v(xr2.lo270) v(xr3.lo0) v(xr3.lo90) v(xr3.lo180) v(xr3.lo270)
 alterparam sel=1
 alterparam inj=1

@@ -76,6 +76,8 @@ XRR reference VSS VSS rppd w=1u l=104u                            $ 27 kOhm
 XPL level pmos_b VDD VDD sg13_lv_pmos w=10u l=4u                  $ 6 uA, same density as XDR
 XML level reference_gate base VSS sg13_lv_nmos w=10u l=4u         $ long L against DIBL
 XMH base level VSS VSS sg13_lv_nmos w=4u l=1u                     $ shunt, keeps XML saturated at ff_hot
+* The follower loop rings near 200 MHz at cold corners without a dominant pole at level
+XCL level VSS cap_cmim w=25.8u l=25.8u                           $ 1 pF
 
 * sink replica
 * Fed from cores A and G in the proportion of IB_NIC, 1.4 finger currents from each.

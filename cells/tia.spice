@@ -13,42 +13,47 @@ XTAIL S BIASP VDD VDD sg13_lv_pmos w=1200u l=2u ng=150
 * LOW-NOISE INPUT PAIR
 * Undegenerated, 0.77 mA per side, g_m1 12.2 mS at tt. L = 0.3 um and the gate area
 * keep the pair's flicker noise low in the 4 to 6 MHz band. A wider pair gains little
-* g_m in weak inversion and compresses under the blocker. Wells on the common source.
-XM1 X1 INP S S sg13_lv_pmos w=720u l=0.3u ng=72 $ g_m1 12.2 mS
-XM2 X2 INN S S sg13_lv_pmos w=720u l=0.3u ng=72
+* g_m in weak inversion and compresses under the blocker. Wells on VDD, so that the body
+* effect lifts the common source by about 70 mV, which keeps the pair saturated above the
+* loads at ff MOS, 1.08 V and 125 C.
+XM1 X1 INP S VDD sg13_lv_pmos w=720u l=0.3u ng=72 $ g_m1 12.2 mS
+XM2 X2 INN S VDD sg13_lv_pmos w=720u l=0.3u ng=72
 
 * GAIN STAGE LOADS
-XRL1 X1 K VSS rppd w=4u l=5.45u $ R_L 360 Ohm, noise 14% of the pair's
-XRL2 X2 K VSS rppd w=4u l=5.45u
+XRL1 X1 K VSS rppd w=4u l=3.63u $ R_L 240 Ohm, 0.18 V at 0.77 mA
+XRL2 X2 K VSS rppd w=4u l=3.63u
 * The CM loop sets the loads' common end, so the gain stage needs no load device
-* whose noise is differential. The sink is 50 times the CMFB diode, so it carries
-* the tail current when the CMFB amplifier is balanced.
-XK K CMC VSS VSS sg13_lv_nmos w=300u l=0.13u ng=30
+* whose noise is differential. K sits at the output NMOS V_GS less the load drop, and
+* the sink keeps 10 mV over V_DSAT at ff MOS, 1.08 V and 125 C. The sink is 25 times the
+* CMFB diode and XRK takes the rest of the tail current at balance. XRK also halves the
+* CM loop gain, which keeps 68 degrees of CM margin at ff_cold.
+XK K CMC VSS VSS sg13_lv_nmos w=500u l=0.13u ng=50
+XRK K VSS VSS rppd w=2u l=7.56u $ 1 kOhm
 
 * INTEGRATOR INPUT
 * R_m into the Miller node, whose own level is the output NMOS V_GS, so no current
-* flows in it at rest. With A1 = g_m1 (R_L || r_ds || R_m) = 2.9 the integrator gives
-* f_u = A1 / (2 pi R_m C_c) = 37 MHz, and 33 MHz at tt with the output loaded by C_F in
-* series with the baseband node (22 MHz at ss_hot). f_u sits above the first TIA's
-* 27 MHz because the gain stage loses more g_m at ss_hot, where S11 is tightest.
+* flows in it at rest. With A1 = g_m1 (R_L || r_ds || R_m) = 2.3 the integrator gives
+* f_u = A1 / (2 pi R_m C_c) = 41 MHz unloaded. f_u sits above the first TIA's 27 MHz
+* because the gain stage loses more g_m at ss_hot, where S11 is tightest.
 * The noise of R_m is divided by A1 squared.
 XRM1 X1 D1 VSS rppd w=2u l=9.3u $ R_m 1.23 kOhm
 XRM2 X2 D2 VSS rppd w=2u l=9.3u
 
 * OUTPUT STAGE
-* About 550 uA, which covers the 140 uA into R_F and the NMOS current
+* About 550 uA, which covers the 140 uA into R_F and the NMOS current. The NMOS is narrow
+* so that its V_GS, and with it K, stays high enough for the sink at hot corners.
 XP1 OUTP BIASP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
 XP2 OUTN BIASP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=30
-XN1 OUTP D1 VSS VSS sg13_lv_nmos w=100u l=0.18u ng=20 $ g_m2 8.1 mS
-XN2 OUTN D2 VSS VSS sg13_lv_nmos w=100u l=0.18u ng=20
+XN1 OUTP D1 VSS VSS sg13_lv_nmos w=45u l=0.18u ng=9 $ g_m2 6.2 mS
+XN2 OUTN D2 VSS VSS sg13_lv_nmos w=45u l=0.18u ng=9
 
 * MILLER COMPENSATION
-XCC1 D1 Z1 cap_cmim w=81.6u l=81.6u $ C_c 10 pF
-XCC2 D2 Z2 cap_cmim w=81.6u l=81.6u
-* R_z puts a left-half-plane zero near 60 MHz, at the output pole. C_F in series
+XCC1 D1 Z1 cap_cmim w=69.2u l=69.2u $ C_c 7.2 pF
+XCC2 D2 Z2 cap_cmim w=69.2u l=69.2u
+* R_z puts a left-half-plane zero near 40 MHz, at the output pole. C_F in series
 * with the baseband node loads each output with about 25 pF.
-XRZ1 Z1 OUTP VSS rppd w=2u l=2.8u $ R_z 400 Ohm
-XRZ2 Z2 OUTN VSS rppd w=2u l=2.8u
+XRZ1 Z1 OUTP VSS rppd w=2u l=3.89u $ R_z 560 Ohm
+XRZ2 Z2 OUTN VSS rppd w=2u l=3.89u
 
 * BIAS DECOUPLING
 * The output PMOS gate-drain capacitance couples the output CM into BIASP
@@ -71,17 +76,18 @@ XRRN VOCM REF VSS rppd w=0.5u l=154u
 XRRB REF VSS VSS rppd w=0.5u l=77u
 
 * AMPLIFIER
-* 60 uA tail, same L as the reference diode. CMC drives the gate of the load sink, and the
-* diodes' g_m keeps the pole there near 40 MHz at ss_cold, where the sink saturates and
-* its gate-drain capacitance is multiplied.
-XCT CTAIL BIASP VDD VDD sg13_lv_pmos w=48u l=2u ng=6
+* 120 uA tail, same L as the reference diode. CMC drives the gate of the load sink, and the
+* diodes' g_m keeps the pole there well above the CM crossover, although the saturated
+* sink multiplies its gate-drain capacitance.
+XCT CTAIL BIASP VDD VDD sg13_lv_pmos w=96u l=2u ng=12
 * Wide pair for V_SG headroom above the 0.275 V gates
-XCS CMC SENSE CTAIL CTAIL sg13_lv_pmos w=24u l=0.3u ng=6
-XCR DREF REF CTAIL CTAIL sg13_lv_pmos w=24u l=0.3u ng=6
-* CMC is the sense side diode, so a rising output CM lowers CMC. L = 0.13 um like
-* the load sink XK that it mirrors into.
-XDS CMC CMC VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XDR DREF DREF VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XCS CMC SENSE CTAIL CTAIL sg13_lv_pmos w=48u l=0.3u ng=12
+XCR DREF REF CTAIL CTAIL sg13_lv_pmos w=48u l=0.3u ng=12
+* CMC is the sense side diode, so a rising output CM lowers CMC. L = 0.13 um and 10 um
+* fingers like the load sink XK that it mirrors into. The width sets the output CM
+* within 31 mV of VOCM over the nine corners, because the sink sees a lower V_DS.
+XDS CMC CMC VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XDR DREF DREF VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2
 .ends
 
 .subckt tia_fb OUTP OUTN INP INN

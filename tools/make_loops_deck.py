@@ -54,8 +54,18 @@ def main():
     lines.append("set num_threads=1")
     lines.append("* Operating points by a 2 us transient from the nodesets. Gmin and source stepping")
     lines.append("* leave the divider latches at their metastable midpoint with no LO phase high.")
-    lines.append("optran 0 0 0 10n 2u 0")
-    lines.append("op")
+    lines.append("* Which state the latches keep is a race against the rest of the receiver in that")
+    lines.append("* transient, so a state that comes out wrong is tried again with another step.")
+    held = " + ".join(f"(v(xr{n}.lo{phase[2:].lower()}) lt half)" for n, (_, _, _, phase) in enumerate(STATES))
+    for number, step in enumerate(("10n", "5n", "20n")):
+        if number:
+            lines.append("if lost > 0")
+        lines.append(f"optran 0 0 0 {step} 2u 0")
+        lines.append("op")
+        lines.append("let half = v(vdd) / 2")
+        lines.append(f"let lost = {held}")
+        if number:
+            lines.append("end")
     phases = " ".join(f"v(xr{n}.lo{p})" for n in range(len(STATES)) for p in (0, 90, 180, 270))
     lines.append(f"wrdata phases.txt {phases}")
     for selector, stem, ret, fwd, cur in PROBES:
