@@ -15,3 +15,10 @@ ff_cold. Fix: tools/make_loops_deck.py writes the nodesets at {vdd}. With them a
 hold at ff_cold, ss_hot and tt in the scratch runs, and the loops runs at the four corners
 pass. The old bias block with these nodesets loses state 0 at ff_cold instead, so the start is
 still found by a race, and a divider with a defined start is the lasting cure.
+
+The race came back with the TIA and VBB follower changes of commit 3526299: at ff_cold state
+3 held LO90 high again (schematic, working tree). tools/make_loops_deck.py now checks after
+the operating point that each state holds its phase, and when one does not it finds the
+operating point again with a 5 ns step and then with a 20 ns step. At ff_cold the 5 ns step
+held all four states. The post script still checks the phases, so a state that is lost after
+the three tries fails the bench.

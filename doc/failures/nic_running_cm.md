@@ -32,6 +32,8 @@ core, post script left out) shows the same step: at ff_cold the node common mode
 response. The receiver's common mode is still moving with the LO running long after the
 150 ns at which the kick comes, and the common-mode reading sees that settling.
 
-Open: find what sets that slow common-mode move (the TIA common-mode loop with XK at the edge
-of triode is the first suspect), give the gain stage headroom under its loads at every corner,
-and repeat the whole run. The row stays failing until then.
+The slow move was traced to the VBB reference, whose follower rang at 200 MHz at the cold
+corners (bias_follower_ring.md). The TIA sink was a separate weakness (tia_load_sink_hot.md).
+
+Fix: a dominant pole in the follower loop. The results with the fix are in the README's
+results table.

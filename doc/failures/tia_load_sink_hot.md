@@ -15,7 +15,37 @@ triode and the CM loop has lost control. The TIA outputs sit at 0.393 V instead 
 corner, where V_GS is lowest), and the 360 Ohm loads drop 0.26 V at 0.73 mA, which leaves K
 at 0.05 V. At sf the same sink keeps only 2.5 mV over saturation.
 
-Open: the gain stage needs more room under its loads. Either the output NMOS runs at a higher
-V_GS (narrower or longer devices, which moves g_m2 and the output pole) or the loads drop
-less (smaller R_L, which costs gain stage gain and noise). Neither was tried, so the four
-loop rows of signoff/npath_rx_crossed.toml at ff_hot_low are listed in signoff/pending.
+Fix (commit 3526299):
+
+- The output NMOS is 45 um wide instead of 100 um, so its V_GS and the Miller nodes sit
+  about 40 mV higher (g_m2 6.2 mS at tt).
+- R_L is 240 Ohm instead of 360 Ohm, so the loads drop 0.18 V instead of 0.28 V. C_c falls
+  to 7.2 pF and R_z rises to 560 Ohm, so f_u and the zero stay where they were.
+- The pair's wells go to VDD. The body effect lifts the common source by about 70 mV, which
+  gives back the pair's margin that the higher Miller nodes take.
+- The sink is 500 um, 25 times a CMFB diode of the same 10 um fingers, and a 1 kOhm rppd from
+  K to VSS takes part of the tail current. The saturated sink gave the CM loop too much
+  gain-bandwidth (59 degrees at ff_cold), and the resistor halves it. The CMFB amplifier runs
+  at 120 uA so that the pole at CMC stays high.
+
+Operating points of the same scratch testbench (clock held, schematic core). The sink margin
+is V_DS - V_DSAT of XK, the output CM error is the output CM less VOCM, and the pair margin
+is V_SD - V_SDSAT of XM1.
+
+| Corner | Sink margin before (mV) | Sink margin after (mV) | Output CM error before (mV) | Output CM error after (mV) | Pair margin after (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | -19 | 148 | 13 | -3 | 142 |
+| ss_hot | -66 | 119 | -20 | -11 | 83 |
+| ss_cold | 116 | 269 | 58 | 24 | 131 |
+| ff_cold | -8 | 151 | 21 | -1 | 188 |
+| ff_hot_low | -144 | 11 | -230 | -31 | 97 |
+| ss_cold_low_bcs | 114 | 272 | 56 | 25 | 153 |
+| ff_cold_high_wcs | -2 | 150 | 22 | -2 | 167 |
+| sf | 2 | 176 | 25 | -0 | 94 |
+| fs | -37 | 124 | 4 | -6 | 188 |
+
+The sink is saturated at every corner, by 11 mV at ff_hot_low. The loops testbench on the
+same working tree (schematic) read a TIA CM margin of 75.6 degrees at tt, 68.0 at ff_cold
+and 85.0 at ff_hot_low, where the loop gain had been 0.57. The costs are a noisier TIA (R_L
+and the output stage count more behind a gain stage gain of 2.3 instead of 2.9, see
+noise_figure.md) and 0.14 mW more for the CMFB amplifiers.
