@@ -233,6 +233,7 @@ def noise_shares(path):
     if not os.path.isfile(path):
         raise MeasError(f"{path}: no such record")
     totals = {}
+    sources = {}
     total = None
     for line in open(path):
         if "=" not in line or not line.startswith("onoise_total"):
@@ -250,6 +251,8 @@ def noise_shares(path):
         whole = leaf in ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1", "r1") or ("." not in device and "_" not in device)
         if whole:
             totals[device] = value
+        else:
+            sources[device] = sources.get(device, 0.0) + value**2
     if total is None or not totals:
         raise MeasError(f"{path}: no integrated noise")
     shares = {}
@@ -258,11 +261,17 @@ def noise_shares(path):
         if group is None:
             raise MeasError(f"{path}: {device} belongs to no block")
         shares[group] = shares.get(group, 0.0) + value**2
-    # PSP totals include correlated gate and drain noise, so the device powers add to about
-    # 13% more than ngspice's own total at tt. The shares are taken of their sum.
+    # ngspice's total is the power sum of every device's own sources (drain, induced gate,
+    # flicker, each resistor section). A PSP device's own total also holds the correlation of
+    # its gate and drain noise, so the device totals add to 11 to 26% more over the corners.
+    # The shares are taken of the device totals, and the sources must add to the total.
+    parts = 0.0
+    for device, value in totals.items():
+        own = [power for source, power in sources.items() if source.startswith((device + "_", device + " "))]
+        parts += sum(own) if own else value**2
+    if abs(parts / total**2 - 1.0) > 0.05:
+        raise MeasError(f"{path}: device noise sources add to {parts:.4g}, total is {total**2:.4g}")
     summed = sum(shares.values())
-    if abs(summed / total**2 - 1.0) > 0.25:
-        raise MeasError(f"{path}: device noise adds to {summed:.4g}, total is {total**2:.4g}")
     return {group: power / summed for group, power in shares.items()}
 
 

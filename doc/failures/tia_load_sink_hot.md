@@ -19,8 +19,9 @@ Fix (commit 3526299):
 
 - The output NMOS is 45 um wide instead of 100 um, so its V_GS and the Miller nodes sit
   about 40 mV higher (g_m2 6.2 mS at tt).
-- R_L is 240 Ohm instead of 360 Ohm, so the loads drop 0.18 V instead of 0.28 V. C_c falls
-  to 7.2 pF and R_z rises to 560 Ohm, so f_u and the zero stay where they were.
+- R_L is 240 Ohm instead of 360 Ohm, so the loads drop 0.18 V instead of 0.28 V. R_m falls
+  from 1.23 kOhm to 800 Ohm, whose noise the lower gain stage gain no longer divides down as
+  well, and C_c (10.2 pF) and R_z (390 Ohm) keep f_u near 41 MHz and the zero near 40 MHz.
 - The pair's wells go to VDD. The body effect lifts the common source by about 70 mV, which
   gives back the pair's margin that the higher Miller nodes take.
 - The sink is 500 um, 25 times a CMFB diode of the same 10 um fingers, and a 1 kOhm rppd from
@@ -46,6 +47,7 @@ is V_SD - V_SDSAT of XM1.
 
 The sink is saturated at every corner, by 11 mV at ff_hot_low. The loops testbench on the
 same working tree (schematic) read a TIA CM margin of 75.6 degrees at tt, 68.0 at ff_cold
-and 85.0 at ff_hot_low, where the loop gain had been 0.57. The costs are a noisier TIA (R_L
-and the output stage count more behind a gain stage gain of 2.3 instead of 2.9, see
-noise_figure.md) and 0.14 mW more for the CMFB amplifiers.
+and 85.0 at ff_hot_low, where the loop gain had been 0.57 (with R_m at 1.23 kOhm; with
+800 Ohm it read 77.1 at tt and 70.3 at ff_cold). The costs are a noisier TIA, because R_L
+and the output stage count more behind a gain stage gain of 2.1 instead of 2.9
+(noise_figure.md), and 0.14 mW more for the CMFB amplifiers.
