@@ -178,6 +178,36 @@ def test_noise_shares_refuse_an_unknown_device(tmp_path):
         noise_shares(str(path))
 
 
+def test_noise_shares_of_correlated_device_totals(tmp_path):
+    from meas.figures import noise_shares
+
+    # the pair's own total holds 44% more power than its sources, which add to the total
+    path = tmp_path / "parts.txt"
+    path.write_text(
+        "onoise_total = 2e-5\n"
+        "onoise_total_n.xtia.xota.xm1.nsg13_lv_pmos = 1.2e-5\n"
+        "onoise_total_n.xtia.xota.xm1.nsg13_lv_pmos_idid = 0.8e-5\n"
+        "onoise_total_n.xtia.xota.xm1.nsg13_lv_pmos_igig = 0.6e-5\n"
+        "onoise_total_rs = 1.7320508e-5\n"
+    )
+    shares = noise_shares(str(path))
+    assert shares["tia"] == pytest.approx(1.44 / 4.44)
+
+
+def test_noise_shares_refuse_sources_short_of_the_total(tmp_path):
+    from meas.figures import noise_shares
+
+    path = tmp_path / "parts.txt"
+    path.write_text(
+        "onoise_total = 2e-5\n"
+        "onoise_total_n.xtia.xota.xm1.nsg13_lv_pmos = 1e-5\n"
+        "onoise_total_n.xtia.xota.xm1.nsg13_lv_pmos_idid = 1e-5\n"
+        "onoise_total_rs = 1e-5\n"
+    )
+    with pytest.raises(MeasError):
+        noise_shares(str(path))
+
+
 def write_probe_runs(folder, stem, dc, pole, extra):
     """Probe records of a loop with a known return ratio, as the loops deck writes them."""
     frequency = np.logspace(3, 9, 1201)
