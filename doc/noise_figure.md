@@ -22,6 +22,12 @@ Every figure is nf_db of the noise testbench.
 | Attempt 1 | TIA gain stage, 1440 um pair at 0.77 mA per side (g_m1 15 mS) | 12.51 | | | | extracted core, commit c8211c2 |
 | Attempt 2 | TIA pair narrowed to 720 um for the blocker (g_m1 12.2 mS) | 12.67 | 12.60 | 13.06 | 13.11 | extracted core, commit 4555393 |
 | Attempt 3 | quieter NIC (1200 um pair at 0.81 mA, rppd-degenerated tails, 2 um sinks), VBB from the sink replica, 180 um switches | 10.21 | 10.51 | 10.65 | 10.39 | extracted core, sign-off run of 62f7679 |
+| Headroom | TIA load sink saturated at every corner: R_L 240 Ohm, 45 um output NMOS, R_m 800 Ohm (doc/failures/tia_load_sink_hot.md) | 10.67 | 11.17 | | | extracted core, working tree of commit bb071d1 |
+
+The last row is not an attempt at noise. The TIA's load sink sat in triode at five of the
+nine corners, and at ff MOS, 1.08 V and 125 C the TIA CM loop lost its gain. Giving the sink
+room cost the gain stage a third of its gain and about 0.5 dB of noise figure. The figures of
+the final design at every corner are in the README's results table.
 
 Attempt 1 took the TIA from 91 to 2.5 units, but the weak-inversion pair compressed under the
 -8 dBm blocker (model gain drop 0.97 dB at ss_hot, doc/failures/tia_pair_compression.md), so
@@ -46,7 +52,10 @@ estimate 10.21 dB.
   and by its linearity under the blocker, and the kit's PMOS shows an excess noise factor near
   1.5 at 5 MHz (doc/failures/tia_noise_target.md).
 - TIA integrator resistor R_m, about 0.9 units. Its input-referred noise falls only with the
-  gain stage's gain, which the 0.3 V that the loads may drop holds near 3.
+  gain stage's gain, which the 0.3 V that the loads may drop holds near 3. With the sink's
+  headroom the loads may drop only 0.18 V, the gain falls to 2.1, and R_m, R_L and the output
+  stage together outweigh the input pair (noise testbench at tt, working tree of bb071d1:
+  TIA 38% of the output noise, of which the pair is about a quarter).
 - Source, 1 unit, and switches, 0.13 units (R_on / R_s).
 
 Meeting 9 dB at ss_hot needs about 4.5 units less at tt. The next steps would be a NIC whose
