@@ -33,8 +33,9 @@ XRK K VSS VSS rppd w=2u l=7.56u $ 1 kOhm
 * INTEGRATOR INPUT
 * R_m into the Miller node, whose own level is the output NMOS V_GS, so no current
 * flows in it at rest. With A1 = g_m1 (R_L || r_ds || R_m) = 2.1 the integrator gives
-* f_u = A1 / (2 pi R_m C_c) = 41 MHz unloaded. f_u sits above the first TIA's 27 MHz
-* because the gain stage loses more g_m at ss_hot, where S11 is tightest.
+* f_u = A1 / (2 pi R_m C_c) = 52 MHz unloaded. f_u sits well above the first TIA's 27 MHz
+* because the narrow output NMOS weakens the Miller effect at 5 MHz, and C_c is set for the
+* TIA's input impedance there at ss_hot, where S11 is tightest.
 * The noise of R_m is divided by A1 squared.
 XRM1 X1 D1 VSS rppd w=2u l=6.05u $ R_m 800 Ohm
 XRM2 X2 D2 VSS rppd w=2u l=6.05u
@@ -48,12 +49,12 @@ XN1 OUTP D1 VSS VSS sg13_lv_nmos w=45u l=0.18u ng=9 $ g_m2 6.2 mS
 XN2 OUTN D2 VSS VSS sg13_lv_nmos w=45u l=0.18u ng=9
 
 * MILLER COMPENSATION
-XCC1 D1 Z1 cap_cmim w=82.4u l=82.4u $ C_c 10.2 pF
-XCC2 D2 Z2 cap_cmim w=82.4u l=82.4u
+XCC1 D1 Z1 cap_cmim w=73u l=73u $ C_c 8 pF
+XCC2 D2 Z2 cap_cmim w=73u l=73u
 * R_z puts a left-half-plane zero near 40 MHz, at the output pole. C_F in series
 * with the baseband node loads each output with about 25 pF.
-XRZ1 Z1 OUTP VSS rppd w=2u l=2.74u $ R_z 390 Ohm
-XRZ2 Z2 OUTN VSS rppd w=2u l=2.74u
+XRZ1 Z1 OUTP VSS rppd w=2u l=3.48u $ R_z 500 Ohm
+XRZ2 Z2 OUTN VSS rppd w=2u l=3.48u
 
 * BIAS DECOUPLING
 * The output PMOS gate-drain capacitance couples the output CM into BIASP

@@ -21,7 +21,10 @@ Fix (commit 3526299):
   about 40 mV higher (g_m2 6.2 mS at tt).
 - R_L is 240 Ohm instead of 360 Ohm, so the loads drop 0.18 V instead of 0.28 V. R_m falls
   from 1.23 kOhm to 800 Ohm, whose noise the lower gain stage gain no longer divides down as
-  well, and C_c (10.2 pF) and R_z (390 Ohm) keep f_u near 41 MHz and the zero near 40 MHz.
+  well. C_c is 8 pF and R_z 500 Ohm (zero near 40 MHz), which puts f_u at 52 MHz unloaded.
+  With the narrower output NMOS the Miller effect at 5 MHz is weaker, and a larger C_c raised
+  the TIA's input impedance at 5 MHz by 17% at ss_hot, which S11 there cannot afford
+  (rx_1g at ss_hot read -8.18 dB with C_c at 7.2 pF and R_m at 1.23 kOhm).
 - The pair's wells go to VDD. The body effect lifts the common source by about 70 mV, which
   gives back the pair's margin that the higher Miller nodes take.
 - The sink is 500 um, 25 times a CMFB diode of the same 10 um fingers, and a 1 kOhm rppd from
@@ -48,6 +51,6 @@ is V_SD - V_SDSAT of XM1.
 The sink is saturated at every corner, by 11 mV at ff_hot_low. The loops testbench on the
 same working tree (schematic) read a TIA CM margin of 75.6 degrees at tt, 68.0 at ff_cold
 and 85.0 at ff_hot_low, where the loop gain had been 0.57 (with R_m at 1.23 kOhm; with
-800 Ohm it read 77.1 at tt and 70.3 at ff_cold). The costs are a noisier TIA, because R_L
+800 Ohm and C_c at 8 pF it read 74.3 at tt and 66.5 at ff_cold). The costs are a noisier TIA, because R_L
 and the output stage count more behind a gain stage gain of 2.1 instead of 2.9
 (noise_figure.md), and 0.14 mW more for the CMFB amplifiers.
