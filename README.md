@@ -221,16 +221,17 @@ otherwise.
   worked out about 66 degrees with an ideal OTA. The loops testbench reads 81.7 degrees at tt.
 - The TIA's input stage is a low-noise gain stage ahead of a Miller integrator. A Miller OTA
   whose own pair carried the 12 mS that the noise needs would want about 80 pF of C_c per
-  side. The undegenerated PMOS pair (720 um by 0.3 um per side, 0.77 mA, g_m1 12.2 mS at tt)
-  drives 360 Ohm rppd loads, and the CM loop sets their common end through an NMOS sink, so
-  no load device adds differential noise. Each output feeds its Miller node through
-  R_m = 1.23 kOhm, with A1 = 2.9 and C_c = 10 pF, R_z = 400 Ohm. The open-loop f_u into
-  21 pF is 33 MHz at tt and 22 MHz at ss_hot, above the first TIA's 27 and 21 MHz, because
-  S11 at ss_hot needs it. Each input adds 2.7 pF to its baseband node at tt (fit of tia_ac),
-  and VOCM and IBIAS see the same loads as before. Both TIAs take 7.1 mW at tt (operating
-  point of a scratch testbench). In the noise testbench at tt the TIA gives about 3 units of
-  the source's noise against 91. The 1.1-unit target is out of reach
-  (doc/failures/tia_noise_target.md, doc/noise_figure.md).
+  side. The undegenerated PMOS pair (720 um by 0.3 um per side, 0.77 mA, g_m1 12.2 mS at tt,
+  wells on VDD) drives 240 Ohm rppd loads, and the CM loop sets their common end K through
+  an NMOS sink, so no load device adds differential noise. Each output feeds its Miller node
+  through R_m = 800 Ohm, with A1 = 2.1, C_c = 8 pF and R_z = 500 Ohm (f_u 52 MHz unloaded).
+  K sits at the output NMOS V_GS less the loads' drop, so the output NMOS is narrow (45 um)
+  and the loads drop only 0.18 V, and the sink stays saturated at every locked and crossed
+  corner. The wells on VDD lift the pair's sources by about 70 mV through the body effect,
+  which keeps the pair saturated above the higher Miller nodes
+  (doc/failures/tia_load_sink_hot.md). In the noise testbench at tt the TIA gives about
+  4 units of the source's noise against 91 for the first receiver. The 1.1-unit target is
+  out of reach (doc/failures/tia_noise_target.md, doc/noise_figure.md).
 - The NIC pair is 1200 um per device at 0.81 mA and gives 18.0 mS at tt (operating point of
   a scratch testbench, schematic), so it runs nearer weak inversion than the first
   receiver's 400 um pair at 1.1 mA. The tails carry ten 2.1 kOhm rppd units each in their
@@ -255,6 +256,10 @@ otherwise.
   follows about 0.43 V_DSAT of the sinks. VOCM is buffered at 2.75 VBB. A replica pair that
   tracked 0.5 V_DSAT spread VBB too far at the crossed corners
   (doc/failures/vbb_replica_tracking.md).
+- The flipped follower that copies the reference onto the VBB replica's base has a 1 pF
+  capacitor at the drain of its follower device. Without it the follower loop rang near
+  200 MHz at ss_cold and ff_cold, which moved VBB and VOCM while the LO ran and failed the
+  common-mode kick decay (doc/failures/bias_follower_ring.md).
 - The receiver testbenches settle for 150 ns, not 250 ns. The tones are fitted together with a
   quadratic in time, so the remaining slow settling of the baseband does not leak into the
   5 MHz bin. Gain and rejection from windows starting between 100 and 300 ns agree within
@@ -270,8 +275,10 @@ otherwise.
   .noise figure. It is an estimate and says so.
 - The loops testbench finds each held state of the divider by ngspice's transient operating
   point, because gmin stepping leaves the latches at their metastable midpoint
-  (doc/failures/divider_metastable_op.md). It fails unless exactly one LO phase is high in
-  each state.
+  (doc/failures/divider_metastable_op.md). Which state the latches keep is a race, so a state
+  that comes out wrong is found again with a 5 ns and then a 20 ns step
+  (doc/failures/loops_held_state.md). It fails unless exactly one LO phase is high in each
+  state.
 - The VOCM buffer's loop is broken between its divider tap and its input pair, which are
   separate ports of vocm_buffer and joined inside bias. Its Miller loop stays closed, and
   both TIAs' CMFB reference dividers load VOCM as in the receiver. In the loops run at tt
