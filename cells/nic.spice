@@ -58,33 +58,33 @@ XRN1 P PN VSS rppd w=2u l=16.2u
 XRN2 PN N VSS rppd w=2u l=16.2u
 
 * SINKS
-* L = 2 um against flicker noise. V_DSAT stays under 0.19 V at 125 C, so the sinks keep
-* 50 mV of margin at the VBB that a replica of them sets.
+* L = 2 um against flicker noise. V_DSAT stays under 0.19 V at 125 C. XKD takes all of its
+* current from XAR.
 XK1 P SG VSS VSS sg13_lv_nmos w=1100u l=2u ng=220
 XK2 N SG VSS VSS sg13_lv_nmos w=1100u l=2u ng=220
 XKD SG SG VSS VSS sg13_lv_nmos w=95u l=2u ng=19
 
-* FIXED SHARE OF THE SINK CURRENT
-* 40 uA, the CM amplifier adds about 45 uA at balance
-XTF SG VBP SF VDD sg13_lv_pmos w=40u l=0.5u ng=8
-XRF1 VDD SF1 VSS rppd w=2u l=16.2u
-XRF2 SF1 SF VSS rppd w=2u l=16.2u
 .ends
 
 .subckt nic_cm P N VBB SG VBP VDD VSS
 
 * TAIL
-XTA CS VBP SA VDD sg13_lv_pmos w=80u l=0.5u ng=16
-XRA VDD SA VSS rppd w=2u l=16.2u
+* 160 uA, about twice what XKD needs, so the pair works near balance
+XTA CS VBP SA VDD sg13_lv_pmos w=160u l=0.5u ng=16
+XRA1 VDD SA VSS rppd w=2u l=16.2u
+XRA2 VDD SA VSS rppd w=2u l=16.2u
 
 * PAIR
 * The node side is split in two so that its gates average P and N. A node CM above VBB
 * moves tail current to the SG side, which raises the sinks.
-XAP DUMP P CS CS sg13_lv_pmos w=20u l=0.5u ng=4
-XAN DUMP N CS CS sg13_lv_pmos w=20u l=0.5u ng=4
-XAR SG VBB CS CS sg13_lv_pmos w=40u l=0.5u ng=8
+* The node side is 1.54 times as wide as XAR, which holds the nodes 19 to 38 mV above VBB.
+* VBB alone leaves the sinks only 46 mV over saturation at 125 C, and the offset grows with
+* temperature.
+XAP DUMP P CS CS sg13_lv_pmos w=60u l=0.5u ng=4
+XAN DUMP N CS CS sg13_lv_pmos w=60u l=0.5u ng=4
+XAR SG VBB CS CS sg13_lv_pmos w=78u l=0.5u ng=6
 * At the density of XKD, so that both sides of the pair see the same drain voltage
-XDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=50u l=2u ng=10
+XDUMP DUMP DUMP VSS VSS sg13_lv_nmos w=80u l=2u ng=16
 .ends
 
 .subckt nic P N VBB IBIAS VDD VSS

@@ -15,17 +15,15 @@ SINK_PARTS = 4
 SINK_DIODE_W, SINK_DIODE_NG = 95, 19  # XKD
 LONG_L = 2  # XK1, XK2, XKD, XDUMP
 REF_DIODE_W, REF_DIODE_NG = 20, 4  # XTD
-FIXED_W, FIXED_NG = 40, 8  # XTF
-CM_TAIL_W, CM_TAIL_NG = 80, 16  # XTA
-CM_SIDE_W, CM_SIDE_NG = 20, 4  # XAP, XAN
-CM_REF_W, CM_REF_NG = 40, 8  # XAR
-CM_DUMP_W, CM_DUMP_NG = 50, 10  # XDUMP
-BIAS_L = 0.5  # XTD, XTF, XT1, XT2, XTA, XAP, XAN, XAR
+CM_TAIL_W, CM_TAIL_NG = 160, 16  # XTA
+CM_SIDE_W, CM_SIDE_NG = 60, 4  # XAP, XAN
+CM_REF_W, CM_REF_NG = 78, 6  # XAR
+CM_DUMP_W, CM_DUMP_NG = 80, 16  # XDUMP
+BIAS_L = 0.5  # XTD, XT1, XT2, XTA, XAP, XAN, XAR
 UNIT_W, UNIT_L = 2, 16.2  # every rppd unit but Rz
 REF_UNITS = 4  # XRD1 to XRD4, in series
 TAIL_UNITS = 10  # XRT1_1 to XRT1_10, in parallel, and the same for XRT2
-FIXED_UNITS = 2  # XRF1, XRF2, in series
-CM_TAIL_UNITS = 1  # XRA
+CM_TAIL_UNITS = 2  # XRA1, XRA2, in parallel
 NODE_UNITS = 2  # XRN1, XRN2, in series between P and N
 
 OUT = os.environ.get("NPATH_GDS", "build/gds/npath_core.gds")
@@ -276,7 +274,7 @@ DEVICE_GAP = 4.0
 TRUNKS = {
     "VSS_RAIL": (0.5, 2.5), "N": (45.0, 48.0), "P": (49.0, 52.0), "SG": (53.0, 54.2),
     "DUMP": (55.2, 56.4), "VBB": (57.4, 58.6), "VBP": (59.6, 60.8), "CS": (61.8, 63.0),
-    "SA": (64.0, 65.2), "SF": (66.2, 67.4), "SD": (68.4, 69.6), "ST2": (70.6, 71.8),
+    "SA": (64.0, 65.2), "SD": (68.4, 69.6), "ST2": (70.6, 71.8),
     "ST1": (72.8, 74.0), "S2": (75.0, 77.0), "S1": (78.0, 80.0), "VDD": (81.0, 84.0),
     "VSS": (85.0, 88.0), "SZ": (85.0, 88.0),
 }
@@ -284,7 +282,7 @@ half = layout.create_cell("npath_half")
 spans = {name: (2.0, CENTER) for name in TRUNKS}
 spans["VSS"] = (ARRAY_X - 0.6, CENTER)
 spans["SZ"] = (2.0, ARRAY_X - 3.4)
-for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP", "SA", "SF", "SD", "ST1", "ST2"):
+for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP", "SA", "SD", "ST1", "ST2"):
     spans[name] = (2.0, CENTER - 40.0)
 for name in ("P", "N"):
     spans[name] = (2.0, CENTER - 1.0)
@@ -367,11 +365,10 @@ def chain(nets):
 
 unit_cell = pcell("rppd", w=fmt(UNIT_W), l=fmt(UNIT_L), b="0")
 ref_chain = chain(["VDD"] + [f"SD{i}" for i in range(1, REF_UNITS)] + ["SD"])
-fixed_chain = chain(["VDD"] + [f"SF{i}" for i in range(1, FIXED_UNITS)] + ["SF"])
 node_chain = chain(["P"] + [f"PN{i}" for i in range(1, NODE_UNITS)] + ["N"])
 resistor_units = (
     [("VDD", "VDD")] + [("VDD", "ST1")] * TAIL_UNITS + [("VDD", "SA")] * CM_TAIL_UNITS
-    + ref_chain + node_chain + fixed_chain[::-1] + [("VDD", "ST2")] * TAIL_UNITS + [("VDD", "VDD")]
+    + ref_chain + node_chain + [("VDD", "ST2")] * TAIL_UNITS + [("VDD", "VDD")]
 )
 UNIT_PITCH = UNIT_W + 1.0
 unit_x, unit_y = 4.0, ROW2_Y + 0.8
@@ -488,7 +485,7 @@ tail(x, "S2", "ST2")
 # A row above the pair, each device over the free part of a pair column, where no pair
 # vertical runs.
 BIAS_DEVICES = [
-    [("pmos", REF_DIODE_W, REF_DIODE_NG, ("VBP", "VBP", "SD", "VDD")), ("pmos", FIXED_W, FIXED_NG, ("SG", "VBP", "SF", "VDD"))],
+    [("pmos", REF_DIODE_W, REF_DIODE_NG, ("VBP", "VBP", "SD", "VDD"))],
     [("pmos", CM_TAIL_W, CM_TAIL_NG, ("CS", "VBP", "SA", "VDD"))],
     [("pmos", CM_SIDE_W, CM_SIDE_NG, ("DUMP", "P", "CS", None)), ("pmos", CM_SIDE_W, CM_SIDE_NG, ("DUMP", "N", "CS", None))],
     [("pmos", CM_REF_W, CM_REF_NG, ("SG", "VBB", "CS", None))],

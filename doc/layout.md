@@ -20,15 +20,15 @@ From the bottom up:
   2 x 2 block around the RF hub at the centre. Beside them, the sinks K1 and K2 of each NIC
   (1100 um, L = 2 um) are drawn as four parts of 275 um (55 fingers) each, two parts per row
   over four rows, with K1 and K2 swapped from row to row. KD (95 um) and the CM amplifier's
-  DUMP device (50 um) sit in a column of their own at the outer edge.
+  DUMP device (80 um) sit in a column of their own at the outer edge.
 - Channel (y 45 to 88 um). One horizontal Metal5 trunk per net: the baseband nodes, SG,
-  DUMP, VBB, the NIC bias inputs, CS, the sources of the degenerated devices (SA, SF, SD, ST2,
+  DUMP, VBB, the NIC bias inputs, CS, the sources of the degenerated devices (SA, SD, ST2,
   ST1), S2, S1, VDD and VSS on top. Devices reach the trunks through Metal4 verticals. A Metal5
   rail at the bottom edge carries VSS to the nMOS sources and taps below the channel.
 - NIC rows (y 90 to 129 um). From the outer edge: the row of 2 x 16.2 um rppd units with the
   Rz row above it, the tail T1 as four parts of 200 um (40 fingers) stacked in one column, the
-  cross-coupled pair in two rows, and T2 like T1. The reference and fixed-share devices (TD,
-  TF) and the CM amplifier (TA, AP, AN, AR) form one row above the pair.
+  cross-coupled pair in two rows, and T2 like T1. The reference device TD and the CM
+  amplifier (TA, AP, AN, AR) form one row above the pair.
 - Capacitors (y 133 um to the top). C_sh is an 8 x 8 array of 73.5 um cmim units at 75.5 um
   pitch, two columns per node in the order BBI_P, BBI_N, BBQ_N, BBQ_P. The bottom plates
   share one Metal5 sheet tied to VSS, and each node's top plates are joined on TopMetal1 and
@@ -39,8 +39,8 @@ From the bottom up:
 Every MOS device has the same wiring: the fingers reach Metal2 and Metal3 over half of the
 channel only (drains in the lower half, sources in the upper), the drains and sources form two
 Metal3 bands over the device, the gates are joined by a poly, Metal1, Metal2 and Metal3 strip
-below it, and the well or substrate tap above it is tied to the source band. The tails, TD,
-TF and TA have their wells on VDD and their sources on rppd units, so their taps get a Metal4
+below it, and the well or substrate tap above it is tied to the source band. The tails, TD
+and TA have their wells on VDD and their sources on rppd units, so their taps get a Metal4
 vertical of their own to VDD. The switches' taps go to VSS.
 
 Devices stacked in rows share their verticals. Within each column every net has its own
@@ -80,9 +80,9 @@ Every port is labelled on its pin layer in the top cell.
   the pair.
 - Sinks. Each row holds one part of K1 and one of K2, in the order K1 K2, K2 K1, K1 K2, K2 K1,
   so both devices have the same mean position and the same neighbours.
-- Source resistors. One row of 31 identical rppd units (2 x 16.2 um) at 3 um pitch per NIC,
-  in the order dummy, RT1 (10), RA, RD1 to RD4, RN1 and RN2, RF2, RF1, RT2 (10), dummy. RT1 and RT2
-  are each ten units in parallel, symmetric about the middle of the row. Series units (RD, RF)
+- Source resistors. One row of 30 identical rppd units (2 x 16.2 um) at 3 um pitch per NIC,
+  in the order dummy, RT1 (10), RA1 and RA2, RD1 to RD4, RN1 and RN2, RT2 (10), dummy. RT1 and RT2
+  are each ten units in parallel, symmetric about the middle of the row. Series units (RD)
   turn at alternate ends. The two dummies have both ends at VDD, and LVS drops them.
 - Rz. Ten identical rppd units of 2 x 1.6 um at 3 um pitch. The eight inner units are in
   parallel between SZ and S2, and the two end units are dummies shorted to SZ, which LVS
@@ -118,7 +118,7 @@ the gate strips of the eight sink parts), the baseband nodes (1.27 to 1.33 pF ea
 Magic extracts one device per gate finger, 2,786 MOS devices in all (912 with the previous
 sizes, on which rx_1g already could not finish in its 20 minutes). `make extracted` runs `signoff extract layout/extract.toml
 npath_core` and tools/merge_fingers.py, which merges fingers that share their nets and width
-into multi-finger devices (33 MOS devices) and keeps every coupling capacitor. Both
+into multi-finger devices (31 MOS devices) and keeps every coupling capacitor. Both
 configurations simulate build/extracted/npath_core_merged.spice as the core's `extracted`
 netlist, which signoff matches against the schematic in the same run. Without the GDS the
 match fails, and so does every bench that instantiates the core.
