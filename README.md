@@ -240,12 +240,15 @@ otherwise.
   series across P and N give back 0.47 mS per node for the differential signal and carry no
   DC current (doc/failures/nic_node_conductance.md). The NIC still gives 5.5 units of the
   source's noise, against a target of 3.5 (doc/failures/nic_noise_floor.md).
-- The NIC CM loop steers the sinks through a diode-connected NMOS, so the CM amplifier adds a
-  current to a fixed share instead of driving the sink gates directly. Its loop gain is low
-  at DC (about 3 in the loops testbench at tt), because R_F to the TIA output is the only DC
-  load on the node. With the clock held the node CM sits between 20 mV below and 29 mV above
-  VBB over the locked and crossed corners, which leaves the sinks 26 mV over saturation at
-  ff MOS, 1.08 V and 125 C and at least 59 mV elsewhere (doc/failures/sink_margin_hot.md).
+- The NIC CM loop steers the sinks through a diode-connected NMOS (XKD), which takes all of
+  its current from the CM amplifier, so the amplifier does not drive the sink gates directly.
+  The amplifier's tail carries 160 uA, about twice the diode's current. Its DC loop gain is
+  5.8 to 7.5 over the corners (loops testbench), and the phase margin keeps it there, because
+  the sink gate node is the second pole near 6 MHz. VBB alone sits only 46 mV over the sinks'
+  V_DSAT at ff MOS, 1.08 V and 125 C, so the amplifier's node side is 1.54 times as wide as
+  its VBB side. With the clock held the node CM then sits 19 to 37 mV above VBB over the
+  locked and crossed corners, and the sinks keep at least 65 mV over saturation
+  (doc/failures/sink_margin_hot.md).
 - Half of each bias current is constant-gm, half comes from a V_GS/R loop. A purely
   constant-gm current varied from 0.67 to 1.22 of its tt value over the corners in the bias
   block testbench during design, which does not fit the 25% window. The TIA's f_u therefore

@@ -15,3 +15,17 @@ ff_cold. Fix: tools/make_loops_deck.py writes the nodesets at {vdd}. With them a
 hold at ff_cold, ss_hot and tt in the scratch runs, and the loops runs at the four corners
 pass. The old bias block with these nodesets loses state 0 at ff_cold instead, so the start is
 still found by a race, and a divider with a defined start is the lasting cure.
+
+## Again with the CM amplifier without a fixed share
+
+The loops run at ff_cold of the NIC with the 160 uA CM tail and no fixed share (commit
+360a040, schematic) stopped in its post script because state 0 held LO180 high instead of
+LO0. The holding latch (Q) came out flipped, and I followed it. Nothing in lo_gen or in
+the testbench had changed. The run without --schematic did the same. The records of both runs are
+complete, and read without the state check they give 65.2 degrees for the NIC CM loop (loop
+gain 7.46 at 1 kHz), 82.4 for the TIA differential loop, 74.4 for the TIA CM loop and 74.7
+for the VOCM buffer.
+
+So the held states still come from a race, and any change in the blocks around the divider
+can move it. The testbench was left as it is, because a new time step or nodeset would only
+move the race again. A divider with a defined start remains the lasting cure.
