@@ -26,6 +26,7 @@ complete, and read without the state check they give 65.2 degrees for the NIC CM
 gain 7.46 at 1 kHz), 82.4 for the TIA differential loop, 74.4 for the TIA CM loop and 74.7
 for the VOCM buffer.
 
-So the held states still come from a race, and any change in the blocks around the divider
-can move it. The testbench was left as it is, because a new time step or nodeset would only
-move the race again. A divider with a defined start remains the lasting cure.
+A scratch copy of the deck with `optran 0 0 0 5n 2u 0` held all four states at ff_cold and
+gave the same margins (schematic). It was not run at the other corners, and the testbench was
+left as it is. The held states still come from a race that any change in the blocks around
+the divider can move, and a divider with a defined start remains the lasting cure.

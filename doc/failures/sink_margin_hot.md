@@ -92,5 +92,8 @@ The other loop margins were met in these runs. The sinks' g_ds at ss_hot falls f
 0.43 mS per node with the higher V_DS, which is the likely cause of the 0.08 dB of S11 there. Before the change
 the NIC CM loop gave 89.6 degrees at tt with a loop gain of about 3.
 
-The core stays LVS-clean, and its DRC fails only MIM.gR, as before (`signoff run
-signoff/npath_core.toml --only drc,lvs`). The merged extracted netlist has 31 MOS devices.
+`signoff run signoff/npath_core.toml` on commit 360a040 ended in SIGNOFF OPEN on MIM.gR
+alone, as before. LVS matches, and the merged extracted netlist has 31 MOS devices. The
+core_kick decay is 50.98, 40.80 and 62.14 dB at tt, ss_hot and ff_cold, against 51.2, 42.3
+and 62.0 dB in the whole run of 62f7679. At ss_hot the lower one is now the differential
+decay (the common-mode decay is 42.61 dB), which also follows the sinks' lower g_ds there.
