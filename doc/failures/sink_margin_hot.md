@@ -87,6 +87,7 @@ loop gain is read at 1 kHz from the records of each run.
 | loops, crossed | ss_cold_low_bcs | schematic | nic_pm_cm 73.5 deg, loop gain 5.77; tia_pm_cm 56.0 deg |
 | rx_1g | ss_hot | extracted | S11 -8.77 dB (-8.85 dB before), gain 16.08 dB, rejection 25.23 dB |
 | nic_stopped | tt | extracted | decay 50.98 dB, 50.58 to 51.33 dB over the 8 mismatch samples |
+| noise | tt | extracted | NF estimate 10.22 dB (10.21 dB before), core share 57.5% |
 
 The other loop margins were met in these runs. The sinks' g_ds at ss_hot falls from 0.46 to
 0.43 mS per node with the higher V_DS, which is the likely cause of the 0.08 dB of S11 there. Before the change
