@@ -38,9 +38,9 @@ the nodes a little above VBB, and left the bias block alone:
   above VBB. The offset is larger at 125 C than at -40 C.
 - XDUMP grew to 80 um to stay at the density of XKD.
 
-The DC loop gain rose from about 3 to 7.5 (loops testbench, ff_cold), which was limited by
-phase margin. The sink gate node SG (both sinks' gates on XKD) is the second pole near 6 MHz.
-A pair twice as wide and with the same offset (XAP, XAN 130 um, XAR 156 um) gave a loop gain
+The DC loop gain rose from about 3 to between 5.8 and 7.5 (loops testbench), and the phase
+margin limits it. The sink gate node SG (both sinks' gates on XKD) is the second pole near 6 MHz.
+A pair twice as wide and with a similar offset (XAP, XAN 130 um, XAR 156 um) gave a loop gain
 of 9.6 and 55.6 degrees at ff_cold, too close to the 55-degree row.
 
 The same operating point on the working tree (schematic) gives:
