@@ -16,9 +16,14 @@ hold at ff_cold, ss_hot and tt in the scratch runs, and the loops runs at the fo
 pass. The old bias block with these nodesets loses state 0 at ff_cold instead, so the start is
 still found by a race, and a divider with a defined start is the lasting cure.
 
-The race came back with the TIA and VBB follower changes of commit 3526299: at ff_cold state
-3 held LO90 high again (schematic, working tree). tools/make_loops_deck.py now checks after
-the operating point that each state holds its phase, and when one does not it finds the
-operating point again with a 5 ns step and then with a 20 ns step. At ff_cold the 5 ns step
-held all four states. The post script still checks the phases, so a state that is lost after
-the three tries fails the bench.
+The race came back twice on the second receiver, with nothing changed in lo_gen or the
+testbench. With the NIC CM amplifier without a fixed share (commit 360a040, schematic and
+extracted core) state 0 held LO180 high at ff_cold, and with the TIA and VBB follower
+changes of commit 3526299 state 3 held LO90 high there (schematic). A scratch copy of the
+deck with a 5 ns step held all four states at ff_cold in both cases, with the same margins as
+the records read without the state check.
+
+tools/make_loops_deck.py now checks after the operating point that each state holds its
+phase, and when one does not it finds the operating point again with a 5 ns step and then
+with a 20 ns step. The post script still checks the phases, so a state that is lost after the
+three tries fails the bench. A divider with a defined start remains the lasting cure.
