@@ -28,6 +28,10 @@ XADC4 qoutn 0 adc_load
 * figures by less than 0.03 dB (doc/bench_speed.md).
 .option chgtol=1e-13
 
+* KLU, because the default sparse solver spent 40% of the run factoring the matrix. noise.sp
+* keeps the default, because KLU breaks .noise.
+.option klu
+
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
 
 .control

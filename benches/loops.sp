@@ -57,12 +57,14 @@ XADC33 qoutn3 0 adc_load
 set num_threads=1
 * Operating points by a 2 us transient from the nodesets. Gmin and source stepping
 * leave the divider latches at their metastable midpoint with no LO phase high.
+* reset drops the optran setting, so it is given again before every analysis.
 optran 0 0 0 10n 2u 0
 op
 wrdata phases.txt v(xr0.lo0) v(xr0.lo90) v(xr0.lo180) v(xr0.lo270) v(xr1.lo0) v(xr1.lo90) v(xr1.lo180) v(xr1.lo270) v(xr2.lo0) v(xr2.lo90) v(xr2.lo180) v(xr2.lo270) v(xr3.lo0) v(xr3.lo90) v(xr3.lo180) v(xr3.lo270)
 alterparam sel=1
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otip)-v(xr0.otin)
 let fwd0 = v(ioutp0)-v(ioutn0)
@@ -84,6 +86,7 @@ destroy all
 alterparam sel=1
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otip)-v(xr0.otin)
 let fwd0 = v(ioutp0)-v(ioutn0)
@@ -105,6 +108,7 @@ destroy all
 alterparam sel=2
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otqp)-v(xr0.otqn)
 let fwd0 = v(qoutp0)-v(qoutn0)
@@ -126,6 +130,7 @@ destroy all
 alterparam sel=2
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otqp)-v(xr0.otqn)
 let fwd0 = v(qoutp0)-v(qoutn0)
@@ -147,6 +152,7 @@ destroy all
 alterparam sel=3
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otip)+v(xr0.otin))/2
 let fwd0 = (v(ioutp0)+v(ioutn0))/2
@@ -168,6 +174,7 @@ destroy all
 alterparam sel=3
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otip)+v(xr0.otin))/2
 let fwd0 = (v(ioutp0)+v(ioutn0))/2
@@ -189,6 +196,7 @@ destroy all
 alterparam sel=4
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otqp)+v(xr0.otqn))/2
 let fwd0 = (v(qoutp0)+v(qoutn0))/2
@@ -210,6 +218,7 @@ destroy all
 alterparam sel=4
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otqp)+v(xr0.otqn))/2
 let fwd0 = (v(qoutp0)+v(qoutn0))/2
@@ -231,6 +240,7 @@ destroy all
 alterparam sel=5
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgai)
 let fwd0 = v(xr0.sgi)
@@ -252,6 +262,7 @@ destroy all
 alterparam sel=5
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgai)
 let fwd0 = v(xr0.sgi)
@@ -273,6 +284,7 @@ destroy all
 alterparam sel=6
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgaq)
 let fwd0 = v(xr0.sgq)
@@ -294,6 +306,7 @@ destroy all
 alterparam sel=6
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgaq)
 let fwd0 = v(xr0.sgq)
@@ -315,6 +328,7 @@ destroy all
 alterparam sel=7
 alterparam inj=1
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.vfb)
 let fwd0 = v(xr0.vsense)
@@ -336,6 +350,7 @@ destroy all
 alterparam sel=7
 alterparam inj=2
 reset
+optran 0 0 0 10n 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.vfb)
 let fwd0 = v(xr0.vsense)

@@ -28,6 +28,10 @@ XKIN 0 bbin cap_cmim w=18.2u l=18.2u
 XKQP kickp bbqp cap_cmim w=18.2u l=18.2u
 XKQN 0 bbqn cap_cmim w=18.2u l=18.2u
 
+* KLU, because the default sparse solver spent 40% of the run factoring the matrix. noise.sp
+* keeps the default, because KLU breaks .noise.
+.option klu
+
 .ic v(xrx.xlo.i)=0 v(xrx.xlo.ib)={vdd} v(xrx.xlo.q)=0 v(xrx.xlo.qb)={vdd}
 
 .control

@@ -21,6 +21,10 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
+* KLU, because the default sparse solver spent 40% of the run factoring the matrix. noise.sp
+* keeps the default, because KLU breaks .noise.
+.option klu
+
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
 
 .control

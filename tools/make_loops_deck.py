@@ -33,6 +33,8 @@ HEADER = """\
 VDD vdd 0 {vdd}
 """
 
+OPTRAN = "optran 0 0 0 10n 2u 0"
+
 
 def main():
     lines = [HEADER]
@@ -54,7 +56,8 @@ def main():
     lines.append("set num_threads=1")
     lines.append("* Operating points by a 2 us transient from the nodesets. Gmin and source stepping")
     lines.append("* leave the divider latches at their metastable midpoint with no LO phase high.")
-    lines.append("optran 0 0 0 10n 2u 0")
+    lines.append("* reset drops the optran setting, so it is given again before every analysis.")
+    lines.append(OPTRAN)
     lines.append("op")
     phases = " ".join(f"v(xr{n}.lo{p})" for n in range(len(STATES)) for p in (0, 90, 180, 270))
     lines.append(f"wrdata phases.txt {phases}")
@@ -63,6 +66,7 @@ def main():
             lines.append(f"alterparam sel={selector}")
             lines.append(f"alterparam inj={inj}")
             lines.append("reset")
+            lines.append(OPTRAN)
             lines.append("ac dec 20 1k 2g")
             for n in range(len(STATES)):
                 def fill(text):

@@ -18,6 +18,9 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
+* KLU, as in rx_1g
+.option klu
+
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
 
 .control

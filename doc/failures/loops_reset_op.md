@@ -1,0 +1,17 @@
+# The loops AC runs used an operating point with no LO phase high
+
+The loops testbench finds its first operating point by ngspice's transient method
+(`optran 0 0 0 10n 2u 0`) and checks the held divider states on it (phases.txt). Each of the
+14 AC runs that follow comes after `alterparam` and `reset`, and `reset` drops the optran
+setting. Their operating points were found by plain Newton and dynamic gmin stepping instead,
+which leave the divider latches at their midpoint (failures/divider_metastable_op.md), so every
+AC run saw the four switches off and the four held states gave the same loop gains. At tt the
+TIA differential phase margin read 83.1 deg for both pairs in every state (extracted core,
+commit f979284, run build/klu_loops_tt). At ss_cold and at ss_cold_low_bcs the gmin stepping
+failed as well, and ngspice's default transient fallback (10 us) took the run to about 23
+CPU-min.
+
+Fix: tools/make_loops_deck.py gives the optran line again after every `reset`, so that each AC
+run starts from the same held state that phases.txt shows. At tt the pair whose switches are
+on now reads 88.3 deg and the other pair 83.1 deg. The worst cases moved by less than 0.3 deg
+(table in bench_speed.md). The run takes about 3 CPU-min at tt and about 4 at ss_cold.
