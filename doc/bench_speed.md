@@ -1,11 +1,118 @@
 # Testbench speed
 
 Most of the sign-off run's time goes into the transients that run the LO at 1.0 GHz: desense
-(two of 350 ns), nic_running (560 ns) and rx_1g (350 ns). Nearly all of it is PSP evaluation.
-On the tt record of rx_1g about two thirds of the time points sit at the 10 ps step limit, and
-the rest cluster at the clock edges and the LO edges that follow them.
+(two of 350 ns), nic_running (560 ns), rx_1g (350 ns) and the receiver run of model_agreement
+(350 ns), and into rx_300m (350 ns at a 30 ps step). Every time point takes about four Newton
+iterations, and the 10 ps step limit and the clock edges set the number of time points. On the
+second receiver's extracted core the circuit has 1,478 equations.
 
-## What was changed
+## Solver
+
+A 15 ns scratch run of the rx_1g deck at tt (extracted core, commit f979284, `rusage all`)
+shows where the time goes:
+
+| Solver | Time points | Iterations | Load (s) | Factor (s) | Solve (s) | Analysis (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| sparse (default) | 2,247 | 9,271 | 20.9 | 15.7 | 1.6 | 39.8 |
+| KLU | 2,247 | 9,271 | 14.9 | 1.3 | 0.4 | 17.8 |
+
+The default sparse solver fills 8,654 entries into the 8,043 of the matrix and spends 40% of
+the run factoring it. KLU fills 1,362 and takes the same steps and iterations, so it changes
+nothing but the rounding. desense, nic_running, rx_1g, rx_300m and benches/model/rx_agreement.sp
+now set `.option klu`. noise.sp keeps the default solver, because KLU breaks `.noise`, and the
+short AC and clock-held decks were left alone. What remains is device evaluation, mostly PSP.
+
+## Loops operating points
+
+The loops testbench computed its first operating point by a 2 us transient (`optran`), but
+`reset` drops that setting, so the 14 AC runs after it took plain Newton and gmin stepping. At
+tt this put the divider at its midpoint with every switch off, and at ss_cold and
+ss_cold_low_bcs gmin stepping and source stepping failed and ngspice's default 10 us transient
+took over, which made the run about 23 CPU-min (failures/loops_reset_op.md).
+tools/make_loops_deck.py now gives the optran line again after every `reset`. Each operating
+point then costs one 2 us transient, about 10 s, so the run takes under 3 CPU-min at tt (154 s),
+ss_cold (170 s) and ss_cold_low_bcs (157 s). At tt it is slower than before (97 s), because
+the gmin stepping it replaces was cheap there.
+
+## Before and after at tt
+
+All runs are on the extracted core (loops reads the schematic), made with `signoff sim
+signoff/npath_rx.toml BENCH --corner tt --out build/DIR`. Before is commit f979284 (runs
+before_*), after is commit 5d2976f (runs klu_* and fix_*). The time is what `rusage
+totalcputime` prints. The runs shared the 8 cores with six to eight other ngspice runs, so the
+time points are given as well.
+
+| Bench | Run before | Run after | CPU before (s) | CPU after (s) | Time points | Figure | Before | After |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| rx_1g | before_rx_1g_tt | klu_rx_1g_tt | 924 | 505 | 52,381 in both | gain_db | 18.709 | 18.709 |
+| | | | | | | rejection_db | 23.670 | 23.670 |
+| | | | | | | s11_db | -11.115 | -11.115 |
+| | | | | | | irr_db | 46.004 | 46.004 |
+| desense | before_desense_tt | klu_desense_tt | 1439 | 802 | 43,406 + 43,406 in both | gain_db | 18.675 | 18.675 |
+| | | | | | | gain_blocked_db | 18.450 | 18.450 |
+| | | | | | | gain_drop_db | 0.225 | 0.225 |
+| nic_running | before_nic_running_tt | klu_nic_running_tt | 1003 | 598 | 69,447 in both | decay_db | 47.914 | 47.914 |
+| | | | | | | decay_cm_db | 48.325 | 48.326 |
+| loops | before_loops_tt | fix_loops_tt | 97 | 154 | 15 operating points | pm_tia_dm_deg | 83.131 | 83.131 |
+| | | | | | | pm_tia_cm_deg | 81.167 | 80.920 |
+| | | | | | | pm_nic_cm_deg | 89.598 | 89.600 |
+| | | | | | | pm_vocm_deg | 80.780 | 80.955 |
+
+With KLU every figure is the same to the printed digits and the time points are the same. The
+rx_1g records differ by at most 13 uV at the RF port and 0.21 uV at the outputs, and the
+desense records by 7 nV, which is rounding. The loops figures move because the AC runs now see
+the held divider state (failures/loops_reset_op.md).
+
+## Other corners
+
+TABLE_CORNERS
+
+## Expected time of a sign-off run
+
+The whole run of 62f7679 took about 500 CPU-min, of which the five LO-running transients
+(desense, nic_running, rx_1g and rx_300m at four corners, and the receiver run of
+model_agreement at tt) took nearly all, and loops at ss_cold and ss_cold_low_bcs about 46. KLU
+cut the CPU time of each transient at tt to 0.55 to 0.60 of its former value, and loops now
+takes under 3 CPU-min at the corners where it took 23. The expected CPU per run, scaled from
+the whole run's figures by the tt ratios, and the tt figures measured here:
+
+| Bench | Whole run of 62f7679 (min) | Expected (min) | Measured at tt here (min) |
+| --- | --- | --- | --- |
+| desense | about 40 at each corner | about 22 | 13.4 |
+| nic_running | about 28 | about 17 | 10.0 |
+| rx_1g | about 28 | about 15 | 8.4 |
+| rx_300m | about 15 | about 8 | |
+| model_agreement, receiver run (tt) | not listed, same transient as rx_1g | about 15 | |
+| loops | 3.5, and 23 at ss_cold and ss_cold_low_bcs | under 3 | 2.6 |
+
+That is about 290 CPU-min for the three configurations, or 36 minutes on 8 cores if the
+machine is as loaded as in the whole run, and about 170 CPU-min (about 21 minutes) at the
+rates measured here. The longest single run is desense, so the benches stay listed by their
+longest run and desense starts first. It still takes more than 10 CPU-min. Its two transients
+are needed (failures/desense_one_transient.md), and the step limit is held by the figures
+(failures/rx_step_control.md).
+
+## What was tried and not kept
+
+- Parallel MIM units of the extracted core merged into one device with m (64 baseband units
+  into four, ten Cs units into two), as the schematic writes them. The equations fell from
+  1,478 to 1,410, and a 15 ns scratch run with KLU took 19.8 s against 20.2 s and 22.0 s for
+  the unmerged netlist run just before and after it, which is within the spread of a busy
+  machine. tools/merge_fingers.py was left as it was. The parallel rppd units were not merged,
+  because copies made with m share one mismatch draw and the schematic writes them as separate
+  instances.
+- The loops AC runs with `alter` on the probe sources' AC magnitudes instead of `alterparam`
+  and `reset`, and direct Newton for the operating points after the first. The direct Newton
+  failed from the previous solution, and the transient that followed stopped with "timestep
+  too small".
+- KLU in the loops deck. At tt it took 111 s against 97 s, which is within the spread, because
+  most of that run is 15 operating points on a small matrix per receiver copy.
+
+## Charge tolerance (first receiver)
+
+These changes were made on the first receiver's schematic and are still in the decks.
+
+### What was changed
 
 - desense and nic_running set `.option chgtol=1e-13`, ten times the ngspice default. The
   truncation-error test then rejects no step, and the 10 ps step limit and the breakpoints of
@@ -19,7 +126,7 @@ in rx_300m), 150 ns of settling, the 200 ns window, the two transients of desens
 at 150 ns in nic_running. rx_1g and rx_300m keep the kit defaults because their S11 and image
 rejection move with the step control (failures/rx_step_control.md).
 
-## Before and after at tt
+### Before and after at tt
 
 All runs are on the schematic, made with `signoff sim signoff/npath_rx.toml BENCH --corner tt`.
 Before is commit 2dfeaf5, after is commit e5a3548. The time is what `rusage totalcputime`
@@ -43,7 +150,7 @@ nic_running, which the worst-case figure does not use, moved from 44.17 to 44.08
 rx_1g, rx_300m, loops, bias_startup, nic_stopped and noise are unchanged. nic_stopped takes
 11 s at tt (584 time points), so it was left alone.
 
-## Checks at other corners
+### Checks at other corners
 
 desense at ff_cold, same commits, run within the same hour:
 
@@ -70,7 +177,7 @@ The saving is smaller at ss_hot, where the before run already rejected few steps
 against 12,324 at tt). rx_1g at ss_hot was not rerun, because neither its deck nor the [spice]
 options changed.
 
-## What was tried and not kept
+### What was tried and not kept
 
 All on the schematic at tt, each against the before run of its bench.
 
@@ -92,7 +199,7 @@ was not varied. The records hold every accepted time point (52,846 rows for 52,8
 points in one rx_1g run), so it does not set their size, and its effect on the steps was not
 measured.
 
-## Expected time of a sign-off run
+### Expected time of a sign-off run
 
 Scaled from the CI run on commit 845d162 by the ratios above, desense should take about
 10 CPU-min at ff_cold instead of 15.2, and nic_running about 7.3 at tt and 8 at ff_cold instead

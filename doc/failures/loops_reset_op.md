@@ -6,12 +6,17 @@ The loops testbench finds its first operating point by ngspice's transient metho
 setting. Their operating points were found by plain Newton and dynamic gmin stepping instead,
 which leave the divider latches at their midpoint (failures/divider_metastable_op.md), so every
 AC run saw the four switches off and the four held states gave the same loop gains. At tt the
-TIA differential phase margin read 83.1 deg for both pairs in every state (extracted core,
-commit f979284, run build/klu_loops_tt). At ss_cold and at ss_cold_low_bcs the gmin stepping
-failed as well, and ngspice's default transient fallback (10 us) took the run to about 23
-CPU-min.
+TIA differential phase margin read 83.1 deg for both pairs in every state (schematic, commit
+f979284, run before_loops_tt). At ss_cold and at ss_cold_low_bcs gmin stepping and
+source stepping failed, and ngspice's default transient fallback (10 us) took the run to about
+23 CPU-min.
 
 Fix: tools/make_loops_deck.py gives the optran line again after every `reset`, so that each AC
 run starts from the same held state that phases.txt shows. At tt the pair whose switches are
 on now reads 88.3 deg and the other pair 83.1 deg. The worst cases moved by less than 0.3 deg
-(table in bench_speed.md). The run takes about 3 CPU-min at tt and about 4 at ss_cold.
+(table in bench_speed.md). The run takes 2.6 CPU-min at tt and 2.8 at ss_cold.
+
+At ss_cold_low_bcs the old deck's transient fallback left every switch off as well (81.5 deg
+for both pairs in every state), and the worst cases moved by less than 0.2 deg. The TIA common-mode margin is small at the cold corners on both
+decks: 55.46 deg before and 55.27 deg after at ss_cold_low_bcs against a limit of 55, and
+61.2 deg at ss_cold, where the old deck gave no value because it reached its time-out.
