@@ -39,10 +39,11 @@ the gmin stepping it replaces was cheap there.
 All runs are on the extracted core (loops reads the schematic), made with `signoff sim
 signoff/npath_rx.toml BENCH --corner tt --out build/DIR`. Before is commit f979284 (runs
 before_*), after is commit 5d2976f (runs klu_* and fix_*). The time is what `rusage
-totalcputime` prints. The runs shared the 8 cores with six to eight other ngspice runs, so the
-time points are given as well.
+totalcputime` prints, which is the wall time of the run (ngspice says "Total elapsed time").
+Every run had a core to itself, and its CPU time in `ps` matched its wall time. The runs shared
+the 8 cores with six to eight other ngspice runs, so the time points are given as well.
 
-| Bench | Run before | Run after | CPU before (s) | CPU after (s) | Time points | Figure | Before | After |
+| Bench | Run before | Run after | Time before (s) | Time after (s) | Time points | Figure | Before | After |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | rx_1g | before_rx_1g_tt | klu_rx_1g_tt | 924 | 505 | 52,381 in both | gain_db | 18.709 | 18.709 |
 | | | | | | | rejection_db | 23.670 | 23.670 |
@@ -65,7 +66,31 @@ the held divider state (failures/loops_reset_op.md).
 
 ## Other corners
 
-TABLE_CORNERS
+The after runs at other corners are compared with the before decks where those were run here,
+and otherwise with the whole run of 62f7679 (same circuits, figures printed to two decimals in
+the README).
+
+| Bench | Corner | Run before | Run after | Time before (s) | Time after (s) | Figure | Before | After |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| rx_1g | ss_cold | whole run of 62f7679 | klu_rx_1g_ss_cold | | 338 | gain_db | 17.39 | 17.392 |
+| | | | | | | rejection_db | 24.77 | 24.767 |
+| | | | | | | s11_db | -10.53 | -10.527 |
+| | | | | | | irr_db | 37.4 | 37.425 |
+| rx_300m | tt | whole run of 62f7679 | klu_rx_300m_tt | | 235 | gain_db | 19.02 | 19.016 |
+| | | | | | | s11_db | -12.34 | -12.341 |
+| loops | ss_cold_low_bcs | before_loops_ss_cold_low_bcs | fix_loops_ss_cold_low_bcs | 684 | 157 | pm_tia_dm_deg | 81.506 | 81.506 |
+| | | | | | | pm_tia_cm_deg | 55.459 | 55.270 |
+| | | | | | | pm_nic_cm_deg | 94.722 | 94.723 |
+| | | | | | | pm_vocm_deg | 78.377 | 78.565 |
+| loops | ss_cold | time-out in the whole run | fix_loops_ss_cold | | 170 | pm_tia_dm_deg | | 83.188 |
+| | | | | | | pm_tia_cm_deg | | 61.231 |
+| | | | | | | pm_nic_cm_deg | | 94.007 |
+| | | | | | | pm_vocm_deg | | 82.271 |
+
+rx_1g at ss_cold took 46,380 time points. The loops run with the before deck at
+ss_cold_low_bcs took 684 s here, against about 23 CPU-min in the whole run, because most of it
+is the 10 us fallback transients and this machine was less loaded. The TIA common-mode margin
+at the cold corners is small on both decks (failures/loops_reset_op.md).
 
 ## Expected time of a sign-off run
 
@@ -81,16 +106,18 @@ the whole run's figures by the tt ratios, and the tt figures measured here:
 | desense | about 40 at each corner | about 22 | 13.4 |
 | nic_running | about 28 | about 17 | 10.0 |
 | rx_1g | about 28 | about 15 | 8.4 |
-| rx_300m | about 15 | about 8 | |
+| rx_300m | about 15 | about 8 | 3.9 |
 | model_agreement, receiver run (tt) | not listed, same transient as rx_1g | about 15 | |
 | loops | 3.5, and 23 at ss_cold and ss_cold_low_bcs | under 3 | 2.6 |
 
-That is about 290 CPU-min for the three configurations, or 36 minutes on 8 cores if the
-machine is as loaded as in the whole run, and about 170 CPU-min (about 21 minutes) at the
-rates measured here. The longest single run is desense, so the benches stay listed by their
-longest run and desense starts first. It still takes more than 10 CPU-min. Its two transients
-are needed (failures/desense_one_transient.md), and the step limit is held by the figures
-(failures/rx_step_control.md).
+That is about 290 minutes for the three configurations, or 36 minutes on 8 cores, if every run
+is as slow as in the whole run, and about 175 CPU-min (about 22 minutes on 8 cores) at the
+rates measured here. The per-run figures of the whole run are wall times as well, and that run
+started up to 12 benches per configuration with the three configurations side by side on 8
+cores, so its per-run figures include waiting for a core. The longest single run is desense, so
+the benches stay listed by their longest run and desense starts first. It still takes more than
+10 CPU-min. Its two transients are needed (failures/desense_one_transient.md), and the step
+limit is held by the figures (failures/rx_step_control.md).
 
 ## What was tried and not kept
 
@@ -107,6 +134,10 @@ are needed (failures/desense_one_transient.md), and the step limit is held by th
   too small".
 - KLU in the loops deck. At tt it took 111 s against 97 s, which is within the spread, because
   most of that run is 15 operating points on a small matrix per receiver copy.
+
+Not tried in this round: a shorter settling time before the window and an earlier kick
+(failures/kick_drift.md and the rx_1g trial below show what 50 ns less of settling did on the
+first receiver), and other step settings for rx_1g and rx_300m (failures/rx_step_control.md).
 
 ## Charge tolerance (first receiver)
 
