@@ -59,18 +59,22 @@ set num_threads=1
 * leave the divider latches at their metastable midpoint with no LO phase high.
 * Which state the latches keep is a race against the rest of the receiver in that
 * transient, so a state that comes out wrong is tried again with another step.
-optran 0 0 0 10n 2u 0
+* reset drops the optran setting, so it is given again before every analysis.
+set opstep = 10n
+optran 0 0 0 $opstep 2u 0
 op
 let half = v(vdd) / 2
 let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
 if lost > 0
-optran 0 0 0 5n 2u 0
+set opstep = 5n
+optran 0 0 0 $opstep 2u 0
 op
 let half = v(vdd) / 2
 let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
 end
 if lost > 0
-optran 0 0 0 20n 2u 0
+set opstep = 20n
+optran 0 0 0 $opstep 2u 0
 op
 let half = v(vdd) / 2
 let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
@@ -79,6 +83,7 @@ wrdata phases.txt v(xr0.lo0) v(xr0.lo90) v(xr0.lo180) v(xr0.lo270) v(xr1.lo0) v(
 alterparam sel=1
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otip)-v(xr0.otin)
 let fwd0 = v(ioutp0)-v(ioutn0)
@@ -100,6 +105,7 @@ destroy all
 alterparam sel=1
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otip)-v(xr0.otin)
 let fwd0 = v(ioutp0)-v(ioutn0)
@@ -121,6 +127,7 @@ destroy all
 alterparam sel=2
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otqp)-v(xr0.otqn)
 let fwd0 = v(qoutp0)-v(qoutn0)
@@ -142,6 +149,7 @@ destroy all
 alterparam sel=2
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.otqp)-v(xr0.otqn)
 let fwd0 = v(qoutp0)-v(qoutn0)
@@ -163,6 +171,7 @@ destroy all
 alterparam sel=3
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otip)+v(xr0.otin))/2
 let fwd0 = (v(ioutp0)+v(ioutn0))/2
@@ -184,6 +193,7 @@ destroy all
 alterparam sel=3
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otip)+v(xr0.otin))/2
 let fwd0 = (v(ioutp0)+v(ioutn0))/2
@@ -205,6 +215,7 @@ destroy all
 alterparam sel=4
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otqp)+v(xr0.otqn))/2
 let fwd0 = (v(qoutp0)+v(qoutn0))/2
@@ -226,6 +237,7 @@ destroy all
 alterparam sel=4
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = (v(xr0.otqp)+v(xr0.otqn))/2
 let fwd0 = (v(qoutp0)+v(qoutn0))/2
@@ -247,6 +259,7 @@ destroy all
 alterparam sel=5
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgai)
 let fwd0 = v(xr0.sgi)
@@ -268,6 +281,7 @@ destroy all
 alterparam sel=5
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgai)
 let fwd0 = v(xr0.sgi)
@@ -289,6 +303,7 @@ destroy all
 alterparam sel=6
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgaq)
 let fwd0 = v(xr0.sgq)
@@ -310,6 +325,7 @@ destroy all
 alterparam sel=6
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.sgaq)
 let fwd0 = v(xr0.sgq)
@@ -331,6 +347,7 @@ destroy all
 alterparam sel=7
 alterparam inj=1
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.vfb)
 let fwd0 = v(xr0.vsense)
@@ -352,6 +369,7 @@ destroy all
 alterparam sel=7
 alterparam inj=2
 reset
+optran 0 0 0 $opstep 2u 0
 ac dec 20 1k 2g
 let ret0 = v(xr0.vfb)
 let fwd0 = v(xr0.vsense)

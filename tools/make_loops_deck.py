@@ -33,6 +33,8 @@ HEADER = """\
 VDD vdd 0 {vdd}
 """
 
+OPTRAN = "optran 0 0 0 $opstep 2u 0"
+
 
 def main():
     lines = [HEADER]
@@ -56,11 +58,13 @@ def main():
     lines.append("* leave the divider latches at their metastable midpoint with no LO phase high.")
     lines.append("* Which state the latches keep is a race against the rest of the receiver in that")
     lines.append("* transient, so a state that comes out wrong is tried again with another step.")
+    lines.append("* reset drops the optran setting, so it is given again before every analysis.")
     held = " + ".join(f"(v(xr{n}.lo{phase[2:].lower()}) lt half)" for n, (_, _, _, phase) in enumerate(STATES))
     for number, step in enumerate(("10n", "5n", "20n")):
         if number:
             lines.append("if lost > 0")
-        lines.append(f"optran 0 0 0 {step} 2u 0")
+        lines.append(f"set opstep = {step}")
+        lines.append(OPTRAN)
         lines.append("op")
         lines.append("let half = v(vdd) / 2")
         lines.append(f"let lost = {held}")
@@ -73,6 +77,7 @@ def main():
             lines.append(f"alterparam sel={selector}")
             lines.append(f"alterparam inj={inj}")
             lines.append("reset")
+            lines.append(OPTRAN)
             lines.append("ac dec 20 1k 2g")
             for n in range(len(STATES)):
                 def fill(text):
