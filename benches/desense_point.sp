@@ -23,8 +23,9 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
-* Same charge tolerance as the desense testbench
+* Same charge tolerance and solver as the desense testbench
 .option chgtol=1e-13
+.option klu
 
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
 

@@ -52,6 +52,9 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
+* Same solver as rx_1g
+.option klu
+
 .ic v(xrx.xlo.i)=0 v(xrx.xlo.ib)={vdd} v(xrx.xlo.q)=0 v(xrx.xlo.qb)={vdd}
 
 .control
