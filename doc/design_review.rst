@@ -229,7 +229,7 @@ The plan for a quieter receiver, a smaller core and two more drawn blocks was re
 reading it against the first receiver's records, with hand calculations on the as-built
 values. The findings below came with the quieter receiver. Finding 19 (the receiver's MIM
 against the kit's recommendation) comes with the smaller core. "Met" and "missed" name the
-whole sign-off run of commit 62f7679 (.ci/run on a clean clone), whose receiver benches read
+whole sign-off run of commit 33c437d (.ci/run on a clean clone), whose receiver benches read
 the redrawn core extracted.
 
 .. list-table::
@@ -245,25 +245,34 @@ the redrawn core extracted.
      - A Miller OTA whose input pair carries the 13 mS that the noise needs wants 83 pF of
        C_c per side for f_u = 25 MHz, and loads at a fifth of the pair's g_m fall into triode.
      - high
-     - An undegenerated PMOS gain stage (720 um by 0.3 um per side, 0.77 mA, g_m1 12.2 mS at
-       tt) on 360 Ohm rppd loads whose common end the CM loop sets, ahead of a Miller
-       integrator fed through R_m = 1.23 kOhm (A1 = 2.9, C_c = 10 pF, R_z = 400 Ohm,
-       f_u 33 MHz at tt). Both TIAs take 7.1 mW at tt. The TIA's noise fell from 91 to 3.2
-       units of the source's, against a target of 1.1 (doc/noise_figure.md).
-     - Rows tia_pm_dm, tia_pm_cm and desense at every corner. Met at tt, ss_hot and ff_cold (73.2 degrees worst), no value at ss_cold (time-out); desense met at every corner (0.61 dB worst, ff_cold). At ff MOS, 1.08 V and 125 C the TIA common-mode loop has no gain, because the gain stage's load sink is in triode (doc/failures/tia_load_sink_hot.md), and the same sink is at the edge of triode at tt, ss_hot and ff_cold. Stretch row
-       noise_figure, missed (below).
+     - An undegenerated PMOS gain stage (720 um by 0.3 um per side, wells on VDD, 0.77 mA,
+       g_m1 12.2 mS at tt) on 240 Ohm rppd loads whose common end the CM loop sets through an
+       NMOS sink, ahead of a Miller integrator fed through R_m = 800 Ohm (A1 = 2.1,
+       C_c = 8 pF, R_z = 500 Ohm). The first cut, on 360 Ohm loads, left the sink in triode
+       at five of the nine corners and without CM loop gain at ff MOS, 1.08 V and 125 C. A
+       narrower output NMOS, the lower load drop and the wells on VDD keep the sink saturated
+       at every locked and crossed corner (doc/failures/tia_load_sink_hot.md). The TIA's
+       noise fell from 91 to 4 units of the source's, against a target of 1.1
+       (doc/noise_figure.md).
+     - Rows tia_pm_dm, tia_pm_cm and desense at every corner, and the loops rows at both
+       crossings of signoff/npath_rx_crossed.toml. Met: 67.5 degrees worst TIA common-mode
+       margin at the locked corners (ff_cold), 64.3 at ss MOS with bcs passives, 1.08 V and
+       -40 C, and 84.5 at ff MOS, 1.08 V and 125 C; desense 0.60 dB worst (ff_cold). Stretch
+       row noise_figure, missed (below).
    * - 20
      - A VBB that follows the sinks' V_DSAT fully spans a ratio of 1.38 over the corners, so
        bias_startup fails its 10% window at a locked corner.
      - medium
      - VBB is a copy of the flat current on rppd plus the V_GS difference of two copies of a
        sink finger at the sink's current density and at 0.4 of it, so it follows about 0.43
-       V_DSAT. The switches are 180 um for the higher VBB at ss_hot. The sinks keep 59 to
-       148 mV over V_DSAT at every corner but ff MOS, 1.08 V and 125 C, where they keep 26 mV
-       (doc/failures/sink_margin_hot.md).
+       V_DSAT. The switches are 180 um for the higher VBB at ss_hot. The NIC's CM amplifier
+       has no fixed share and holds the nodes 19 to 37 mV above VBB, so the sinks keep at
+       least 65 mV over V_DSAT at every locked and crossed corner, against 26 mV at ff MOS,
+       1.08 V and 125 C before (doc/failures/sink_margin_hot.md).
      - Rows bias_startup and bias_startup_mismatch at every corner, and both crossings in
-       signoff/npath_rx_crossed.toml. Met: 0.45 us worst at the locked corners, 0 in all 8 samples, 0 and 0.66 us at the two crossings. Rows s11_1g, s11_300m and power. Met where
-       measured: S11 -8.85 dB at ss_hot, 15.40 mW at tt. rx_1g at ff_cold reached its time-out.
+       signoff/npath_rx_crossed.toml. Met: 0.44 us worst at the locked corners, 0 in all 8
+       samples, 0 and 0.66 us at the two crossings. Rows s11_1g, s11_300m and power. Met:
+       S11 -8.71 dB worst (ss_hot), 15.61 mW at tt.
    * - 21
      - The noise testbench put a mixer-size switch in series with R_s over gamma, so it
        counted gamma R_on / R_s where the mixer adds R_on / R_s.
@@ -271,14 +280,20 @@ the redrawn core extracted.
      - The held-on switch is R_on over gamma, a fifth of the mixer's width (36.5 um with the
        180 um switches). On the first receiver the estimate rose from 20.18 to 20.53 dB at tt
        (extracted core, commit 6933dfe).
-     - Stretch row noise_figure at every corner. Missed: 10.21 to 10.65 dB (doc/noise_figure.md).
+     - Stretch row noise_figure at every corner. Missed: 10.66 to 11.18 dB (doc/noise_figure.md).
+       The best figure, 10.21 dB at tt, came before the TIA sink's headroom was mended.
    * - 22
      - Both kick testbenches stepped the two nodes of a pair by equal and opposite charges,
        so the NIC common-mode loop was never exercised in a transient.
      - low
      - The kick goes to one node of each pair, and nic_stopped, nic_running and core_kick
        print the decay of P - N and of (P + N)/2. Their decay figure is the lower of the two.
-     - Rows nic_lo_stopped, nic_lo_running and nic_lo_stopped_mismatch. Clock held met (42.3 dB worst). With the LO running the common-mode decay is missed at ss_cold (1.7 dB) and ff_cold (-3.6 dB), where the node and TIA output common mode step by a few millivolts after the kick (doc/failures/nic_running_cm.md).
+     - Rows nic_lo_stopped, nic_lo_running and nic_lo_stopped_mismatch. Met: 43.6 dB worst
+       with the clock held, 26.6 dB worst with the LO running (common mode, ss_hot). The new
+       kick found a real fault. In the run of commit 62f7679 the common-mode decay with the LO
+       running read 1.7 dB at ss_cold and -3.6 dB at ff_cold, because the VBB reference's
+       follower rang near 200 MHz and moved VBB and VOCM
+       (doc/failures/bias_follower_ring.md). A 1 pF dominant pole mended it.
    * - 23
      - The gain peaks about 10 dB above the wanted point near LO + 1 MHz, and no record gave
        the blocker compression against offset.
