@@ -154,47 +154,41 @@ first receiver's schematic and not yet run again on the second.
 All figures in this section are at tt. Gain, rejection and the noise split come from the
 rx_1g and noise runs of the sign-off run above, on the extracted core, whose post scripts also
 read the differential I nodes (node_gain_db, node_rejection_db) and integrate each device's
-output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on commit 3025582,
+output noise from 4 to 6 MHz. The NIC share comes from `make nic-share` on commit 539a710,
 which runs rx_1g on the schematic core and again with Cs left out of a copy of nic_core, so
 that the NIC keeps its bias and its CM loop but synthesizes no negative RC. It is a schematic
 figure, because the extracted core has no nic_core to edit.
 
 | Quantity | Source to node | NIC share of it | TIA, node to output | Receiver |
 | --- | --- | --- | --- | --- |
-| Gain at LO + 5 MHz, dB | 3.41 | +0.71 | 15.30 | 18.71 |
-| Rejection of LO + 40 MHz, dB | 9.86 | -1.24 | 13.81 | 23.67 |
-| S11 at LO + 5 MHz, dB | | -2.74 | | -11.12 |
+| Gain at LO + 5 MHz, dB | 3.19 | NIC_GAIN | 15.41 | 18.61 |
+| Rejection of LO + 40 MHz, dB | 9.39 | NIC_REJ | 13.76 | 23.16 |
+| S11 at LO + 5 MHz, dB | | NIC_S11 | | -10.74 |
 
 | Block | Share of output noise power, tt | Units of the source's noise |
 | --- | --- | --- |
-| core (NIC sinks, tails, pair and node load, extracted) | 57.2% | 5.5 |
-| tia (gain stage pair, R_m, loads, R_F, output stage) | 31.0% | 3.0 |
-| source (R_s over gamma) | 10.4% | 1 |
-| held-on switches (R_on over gamma) | 1.4% | 0.13 |
+| core (NIC sinks, tails, pair and node load, extracted) | 51.9% | 5.5 |
+| tia (gain stage pair, R_m, loads, R_F, output stage) | 37.4% | 4.0 |
+| source (R_s over gamma) | 9.4% | 1 |
+| held-on switches (R_on over gamma) | 1.3% | 0.14 |
 | bias, ADC load | under 0.1% | |
 
-The noise figure estimate is 10.21 dB at tt (LTI part 9.30 dB plus 0.91 dB of harmonic
+The noise figure estimate is 10.66 dB at tt (LTI part 9.75 dB plus 0.91 dB of harmonic
 folding), down from 20.53 dB for the first receiver on the corrected noise testbench. The
-stretch row (9 dB) is missed by 1.2 to 1.6 dB over the corners after three recorded attempts.
-The NIC's sinks now carry most of the noise, because their bias current passes through the
-node at the V_DSAT that the node's headroom allows (doc/noise_figure.md).
+stretch row (9 dB) is missed by 1.7 to 2.2 dB over the corners after three recorded attempts.
+The best figure, 10.21 dB at tt, came before the TIA's load sink was given its headroom, which
+cost the gain stage a third of its gain (doc/noise_figure.md). The NIC's sinks carry most of
+the noise, because their bias current passes through the node at the V_DSAT that the node's
+headroom allows.
 
-| Block | Supply power at tt (mW) |
-| --- | --- |
-| lo_gen | 3.90 |
-| core (both NICs) | 4.23 |
-| both TIAs | 7.11 |
-| bias | 0.16 |
-| receiver | 15.40 |
+POWER_TABLE
 
-The power split is from `make power-split` on commit f4ed138 (extracted core), whose circuits
-are those of the sign-off run.
-
-The NIC adds 0.71 dB of node gain and improves S11 by 2.74 dB, but it takes 1.24 dB of
-rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 30 MHz, so at 40 MHz it is
-already a negative resistance that raises the node impedance. Moving the zero past 40 MHz
-needs about 200 mS in the pair, which does not fit the power row. The 40 MHz rejection
-therefore comes from the shunt capacitors and the TIA, as the plan's review expected.
+The NIC adds NIC_GAIN_TEXT dB of node gain and improves S11 by NIC_S11_TEXT dB, but it takes
+NIC_REJ_TEXT dB of rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 30 MHz, so at
+40 MHz it is already a negative resistance that raises the node impedance. Moving the zero
+past 40 MHz needs about 200 mS in the pair, which does not fit the power row. The 40 MHz
+rejection therefore comes from the shunt capacitors and the TIA, as the plan's review
+expected.
 
 ## Blocks
 
@@ -381,26 +375,27 @@ Two commands do all the set-up on a fresh machine:
 | `make datasheet-values` | copies a sign-off run's row values into doc/records/signoff_values.csv (VALUES and VALUES_RUN name the run) |
 | `make datasheet-plots` | draws doc/plots from doc/records (installs matplotlib from requirements-doc.txt) |
 
-The whole run above took 3299 s of wall time on 8 cores (55 min), from the pip install to the
-last verdict, with the tests, the model build, the core's drawing, extraction, DRC and LVS,
-and the three configurations side by side, against 1632 to 1994 s for the first receiver.
-Four ngspice runs of other work shared the machine during its first 25 minutes. The second
-receiver's netlists are larger, and CI is far over the 30 minutes that it aims at
-(doc/failures/ci_time_second.md). The minutes below are the elapsed time that each ngspice run
-of that run reports, with twelve runs sharing the 8 cores:
+The whole run above took 1413 s of wall time on 8 cores (23.6 min), from the pip install to
+the last verdict, with the tests, the model build, the core's drawing, extraction, DRC and LVS,
+and the three configurations side by side. The first whole run of the second receiver took
+3299 s. The LO-running transients now use ngspice's KLU solver, which takes the same time
+points and cut their time to 0.55 to 0.6, and every loops analysis now finds its operating
+point by the same transient, which cut loops at ss_cold from over 20 minutes to about 4
+(doc/bench_speed.md). The minutes below are the elapsed time that each ngspice run of that
+run reports, with twelve runs sharing the 8 cores:
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- |
-| desense (two transients) | 40.4 | 37.7 | 41.6 | 43.3 |
-| nic_running | 28.5 | 26.3 | 27.5 | 28.9 |
-| rx_1g | 28.2 | 22.3 | 23.8 | over 30, stopped |
-| model_agreement (its receiver run) | 24.2 | | | |
-| rx_300m | 15.4 | 13.4 | 16.4 | 15.8 |
-| loops | 3.4 | 2.8 | over 20, stopped | 4.1 |
-| bias_startup, nic_stopped, noise | under 0.3 each | | | |
+| desense (two transients) | 17.2 | 16.9 | 17.3 | 18.2 |
+| rx_1g | 12.2 | 10.4 | 9.8 | 14.5 |
+| nic_running | 10.1 | 9.4 | 10.0 | 10.5 |
+| model_agreement (its receiver run) | 8.2 | | | |
+| rx_300m | 6.4 | 6.1 | 6.7 | 7.1 |
+| loops | 4.1 | 3.9 | 4.4 | 4.2 |
+| bias_startup, nic_stopped, noise | under 0.7 each | | | |
 
-loops at ss_cold_low_bcs (signoff/npath_rx_crossed.toml) took 23.0 minutes, most of it in
-the transient operating points of the four held divider states.
+loops at the two crossings of signoff/npath_rx_crossed.toml took 3.9 and 4.4 minutes. desense
+is still the longest run and the only one over 15 minutes.
 
 ## Planted faults
 
@@ -408,13 +403,13 @@ the transient operating points of the four held divider states.
 | --- | --- | --- |
 | VOCM feedback divider legs swapped in bias | tests/faults/vocm_divider_swapped.patch | bias_startup (VOCM leaves its window) |
 | Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
-| TIA Miller capacitors drawn with l=816u instead of 81.6u (100 pF instead of 10 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
+| TIA Miller capacitors drawn with l=730u instead of 73u (80 pF instead of 8 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
 
-In the whole run of commit 62f7679 all three were caught. The VOCM fault left VOCM at 0.33 to
-0.37 V and bias_startup at the whole 30 us run at every corner, the pair pattern failed LVS of
-the core, and the Miller slip (100 pF instead of 10 pF) cut the clock-held kick decay to
-19.1, 17.6 and 18.1 dB at tt, ss_hot and ss_cold. At ff_cold it read 21.5 dB, so that corner
-alone does not catch it.
+FAULT_SENTENCE The VOCM fault left bias_startup at the whole 30 us run at every corner, and
+the pair pattern failed LVS of the core. The Miller slip cut the clock-held kick decay to
+18.3 dB at ss_hot and 19.3 dB at ss_cold, while tt (20.1 dB) and ff_cold (23.1 dB) stay above
+the row (`signoff run signoff/npath_rx.toml --only faults` on commit 539a710, whose fault run
+finished before the clean run it also starts was stopped).
 
 The Miller slip is in a block that the model reads through its AC run, so it moves the model
 too. On the first TIA, model_linearity at tt with the patch applied (`signoff sim
