@@ -299,6 +299,8 @@ the redrawn core extracted.
        the blocker compression against offset.
      - medium
      - No change of the circuit. The datasheet gives the blocker power for 1 dB of
-       desensitization from 2 to 100 MHz offset (model, tt), with the transistor point at
-       40 MHz from `make desense-point`: -3.6 dBm on the extracted core at tt.
+       desensitization from 2 to 100 MHz offset (model, tt), -15.6 dBm at 2 MHz to +0.4 dBm
+       at 100 MHz, with the transistor point at 40 MHz from `make desense-point`: -2.9 dBm on
+       the extracted core at tt, where the model gives -3.7 dBm (both on the circuits of
+       commit 539a710).
      - `make datasheet-curves` and `make desense-point`, outside CI (doc/datasheet.rst).

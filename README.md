@@ -145,9 +145,10 @@ receiver: the NIC common-mode loop had no loop gain at ff MOS, 1.08 V and 125 C
 (doc/failures/nic_cm_gain_hot.md), and VBB settled 13% high at ss MOS with bcs passives,
 1.08 V and -40 C (doc/failures/vbb_crossed_corner.md). Both are mended, and
 signoff/npath_rx_crossed.toml holds the loops and bias_startup testbenches to the locked
-limits at those two corners in CI. The other crossings, rx_1g under mismatch and the
-divider's start from power-up are runs outside CI (doc/corners.md), recorded there on the
-first receiver's schematic and not yet run again on the second.
+limits at those two corners in CI. The other crossings are a run outside CI, `make
+crossed-corners`, which on commit 539a710 met every row at all five crossings (doc/corners.md).
+rx_1g under mismatch and the divider's start from power-up are recorded there on the first
+receiver's schematic and were not run again on the second.
 
 ## Error budget
 
@@ -161,9 +162,9 @@ figure, because the extracted core has no nic_core to edit.
 
 | Quantity | Source to node | NIC share of it | TIA, node to output | Receiver |
 | --- | --- | --- | --- | --- |
-| Gain at LO + 5 MHz, dB | 3.19 | NIC_GAIN | 15.41 | 18.61 |
-| Rejection of LO + 40 MHz, dB | 9.39 | NIC_REJ | 13.76 | 23.16 |
-| S11 at LO + 5 MHz, dB | | NIC_S11 | | -10.74 |
+| Gain at LO + 5 MHz, dB | 3.19 | +0.72 | 15.41 | 18.61 |
+| Rejection of LO + 40 MHz, dB | 9.39 | -1.28 | 13.76 | 23.16 |
+| S11 at LO + 5 MHz, dB | | -2.47 | | -10.74 |
 
 | Block | Share of output noise power, tt | Units of the source's noise |
 | --- | --- | --- |
@@ -181,10 +182,19 @@ cost the gain stage a third of its gain (doc/noise_figure.md). The NIC's sinks c
 the noise, because their bias current passes through the node at the V_DSAT that the node's
 headroom allows.
 
-POWER_TABLE
+| Block | Supply power at tt (mW) |
+| --- | --- |
+| lo_gen | 3.90 |
+| core (both NICs) | 4.32 |
+| both TIAs | 7.24 |
+| bias | 0.16 |
+| receiver | 15.61 |
 
-The NIC adds NIC_GAIN_TEXT dB of node gain and improves S11 by NIC_S11_TEXT dB, but it takes
-NIC_REJ_TEXT dB of rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 30 MHz, so at
+The power split is from `make power-split` on commit 539a710 (extracted core). Its total
+equals rx_1g's power_mw at tt in the sign-off run.
+
+The NIC adds 0.72 dB of node gain and improves S11 by 2.47 dB, but it takes 1.28 dB of
+rejection away at 40 MHz. Its zero 1/(2 pi C_n R_n) lies near 30 MHz, so at
 40 MHz it is already a negative resistance that raises the node impedance. Moving the zero
 past 40 MHz needs about 200 mS in the pair, which does not fit the power row. The 40 MHz
 rejection therefore comes from the shunt capacitors and the TIA, as the plan's review

@@ -7,13 +7,40 @@ crossings of those corners, the image rejection depends on matching in the clock
 every bench starts the divider from a defined state. We ran these three cases as make
 targets outside CI, because together they take longer than the 30 minutes CI aims at.
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45.
-None is from an extracted layout or from the model.
-The core has been drawn since. sweeps/crossed.toml and sweeps/rx_mismatch.toml now list the
-extracted core as the sign-off configuration does, so their make targets read it, but the
-figures below were not rerun on it.
+The figures of the second receiver's crossed corners read the extracted core where the
+sign-off configuration does. Every figure of the first receiver below is from the schematic
+with estimated wire loads, simulated in ngspice 45, and none is from an extracted layout or
+from the model. sweeps/rx_mismatch.toml and sweeps/divider_start.toml were not rerun on the
+second receiver.
 
-## Crossed corners
+## Crossed corners of the second receiver
+
+`make crossed-corners` on commit 539a710 (circuits of the sign-off run of 33c437d; rx_1g and
+nic_stopped on the extracted core, loops and bias_startup on the schematic) gave SIGNOFF PASS,
+every row met at every crossing it runs. loops and bias_startup at ff_hot_low and
+ss_cold_low_bcs run in CI (signoff/npath_rx_crossed.toml), so sweeps/crossed.toml runs them at
+the other three crossings only. Their figures at the two CI crossings are from the sign-off
+run of 33c437d.
+
+| Figure | Limit | ff_hot_low | ss_cold_low_bcs | ff_cold_high_wcs | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 17.01 | 18.60 | 18.60 | 18.64 | 18.57 |
+| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.46 | 22.56 | 23.37 | 23.21 | 23.13 |
+| S11, LO 1.0 GHz (dB) | <= -8 | -9.69 | -11.79 | -9.40 | -10.78 | -10.66 |
+| Image rejection (dB) | >= 25 | 46.3 | 36.6 | 52.0 | 56.3 | 42.2 |
+| TIA differential phase margin (deg) | >= 55 | 85.3 | 81.8 | 82.8 | 83.9 | 83.4 |
+| TIA common-mode phase margin (deg) | >= 55 | 84.5 | 64.3 | 71.8 | 74.0 | 75.5 |
+| NIC common-mode phase margin (deg) | >= 55 | 65.0 | 72.5 | 68.4 | 67.0 | 66.9 |
+| VOCM buffer phase margin (deg) | >= 55 | 81.3 | 76.3 | 80.3 | 79.6 | 79.6 |
+| Kick decay, clock held (dB) | >= 20 | 46.4 | 67.2 | 47.8 | 54.7 | 53.1 |
+| Bias start-up (us) | <= 10 | 0 | 0.66 | 0 | 0 | 0 |
+| Power, 2 GHz clock (mW) | | 13.34 | 13.79 | 15.95 | 16.11 | 15.14 |
+
+The TIA common-mode margin is lowest at ss MOS with bcs passives, 1.08 V and -40 C, and the
+NIC's at ff MOS, 1.08 V and 125 C. The figures of the first receiver below are kept for
+comparison.
+
+## Crossed corners of the first receiver
 
 `make crossed-corners` runs `signoff run -j 3 sweeps/crossed.toml`. It runs each block's
 shortest testbench at five corners against rows equal to the locked limits of the figures
