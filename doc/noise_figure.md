@@ -22,7 +22,7 @@ Every figure is nf_db of the noise testbench.
 | Attempt 1 | TIA gain stage, 1440 um pair at 0.77 mA per side (g_m1 15 mS) | 12.51 | | | | extracted core, commit c8211c2 |
 | Attempt 2 | TIA pair narrowed to 720 um for the blocker (g_m1 12.2 mS) | 12.67 | 12.60 | 13.06 | 13.11 | extracted core, commit 4555393 |
 | Attempt 3 | quieter NIC (1200 um pair at 0.81 mA, rppd-degenerated tails, 2 um sinks), VBB from the sink replica, 180 um switches | 10.21 | 10.51 | 10.65 | 10.39 | extracted core, sign-off run of 62f7679 |
-| Headroom | TIA load sink saturated at every corner: R_L 240 Ohm, 45 um output NMOS, R_m 800 Ohm (doc/failures/tia_load_sink_hot.md) | 10.67 | 11.17 | | | extracted core, working tree of commit bb071d1 |
+| Headroom | TIA load sink saturated at every corner: R_L 240 Ohm, 45 um output NMOS, R_m 800 Ohm, C_c 8 pF, and the NIC CM amplifier without a fixed share (doc/failures/tia_load_sink_hot.md) | 10.66 | 11.18 | 11.02 | 10.72 | extracted core, sign-off run of 33c437d |
 
 The last row is not an attempt at noise. The TIA's load sink sat in triode at five of the
 nine corners, and at ff MOS, 1.08 V and 125 C the TIA CM loop lost its gain. Giving the sink

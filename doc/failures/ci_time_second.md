@@ -14,3 +14,10 @@ corner, nic_running about 24, and loops at ss_cold_low_bcs 23 (signoff/npath_rx_
 Fix: the time-outs of rx_1g and desense are 60 minutes, nic_running 45, rx_300m and loops 40.
 This only lets the runs finish. CI at 30 minutes on 8 cores needs the CPU time of the long
 testbenches cut, which was not done.
+
+Later fix: the LO-running transients use ngspice's KLU solver, which takes the same time
+points and iterations and spends far less time factoring the matrix, and every loops analysis
+finds its operating point by the held-state transient instead of gmin stepping, which had
+fallen back to a 10 us transient at the cold corners (bench_speed.md, loops_reset_op.md). The
+whole run of commit 33c437d took 1413 s on 8 cores, with desense the longest single run at
+17 to 18 minutes.
