@@ -53,9 +53,10 @@ estimate 10.21 dB.
   1.5 at 5 MHz (doc/failures/tia_noise_target.md).
 - TIA integrator resistor R_m, about 0.9 units. Its input-referred noise falls only with the
   gain stage's gain, which the 0.3 V that the loads may drop holds near 3. With the sink's
-  headroom the loads may drop only 0.18 V, the gain falls to 2.1, and R_m, R_L and the output
-  stage together outweigh the input pair (noise testbench at tt, working tree of bb071d1:
-  TIA 38% of the output noise, of which the pair is about a quarter).
+  headroom the loads may drop only 0.18 V, the gain falls to 2.1, and R_m and the output stage
+  together outweigh the input pair. In the noise run of the sign-off run of 33c437d at tt,
+  counted by each device's own noise sources, the I TIA's noise splits into the pair 37%,
+  R_m 26%, the output stage 23%, R_L 7% (19% of the pair's) and R_F 5%.
 - Source, 1 unit, and switches, 0.13 units (R_on / R_s).
 
 Meeting 9 dB at ss_hot needs about 4.5 units less at tt. The next steps would be a NIC whose
