@@ -289,7 +289,10 @@ at tt only.
 The run's verdict for signoff/npath_rx.toml was SIGNOFF FAIL on its planted faults alone. The
 VOCM fault was caught, but the patch that plants the TIA's Miller-length fault no longer
 applied to the redesigned TIA, so that fault was never planted. Commit 539a710 adapts the
-patch, and no cell, limit or signed-off testbench changed between 33c437d and 539a710.
+patch, and no cell, limit or signed-off testbench changed between 33c437d and 539a710. A whole
+run of `.ci/run` on a clean clone of commit 4adcc78, which adds only documents to 539a710,
+gave SIGNOFF PASS for signoff/npath_rx.toml with the same value for every row, and both
+planted faults were caught.
 
 signoff/npath_core.toml ended in SIGNOFF OPEN on one rule. The core's MIM area
 (396,154 um^2) exceeds the kit's recommended total for a chip (174,800 um^2, rule MIM.gR),

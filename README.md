@@ -37,7 +37,9 @@ binding row is met at every corner:
 
 - signoff/npath_rx.toml: spec 21 of 21 rows met. Its fault check stopped because the planted
   Miller-length patch no longer applied to the new TIA. Commit 539a710 moves the patch to the
-  new C_c and changes nothing else, and FINAL_RUN_SENTENCE
+  new C_c and changes nothing else, and a whole run of `.ci/run` on a clean clone of commit
+  4adcc78 (which adds only documents to 539a710) gave SIGNOFF PASS with the same value for
+  every row at every corner and sample, and both faults caught. It took 1616 s.
 - signoff/npath_rx_crossed.toml: SIGNOFF PASS.
 - signoff/npath_core.toml: SIGNOFF OPEN on MIM.gR alone, as before.
 
@@ -415,11 +417,10 @@ is still the longest run and the only one over 15 minutes.
 | Pair pattern written BABB in the core's layout script | tests/faults/pair_pattern_typo.patch | lvs of signoff/npath_core.toml |
 | TIA Miller capacitors drawn with l=730u instead of 73u (80 pF instead of 8 pF) | tests/faults/tia_miller_length.patch | nic_lo_stopped (kick decay below 20 dB) |
 
-FAULT_SENTENCE The VOCM fault left bias_startup at the whole 30 us run at every corner, and
+In the whole run of commit 4adcc78 all three were caught. The VOCM fault left bias_startup at the whole 30 us run at every corner, and
 the pair pattern failed LVS of the core. The Miller slip cut the clock-held kick decay to
 18.3 dB at ss_hot and 19.3 dB at ss_cold, while tt (20.1 dB) and ff_cold (23.1 dB) stay above
-the row (`signoff run signoff/npath_rx.toml --only faults` on commit 539a710, whose fault run
-finished before the clean run it also starts was stopped).
+the row.
 
 The Miller slip is in a block that the model reads through its AC run, so it moves the model
 too. On the first TIA, model_linearity at tt with the patch applied (`signoff sim
