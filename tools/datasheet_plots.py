@@ -140,7 +140,7 @@ def main(records, out):
     axes.plot([40], [at_40], "s", color="C1", label="transistors")
     axes.axhline(-8, color="C3", linewidth=0.8, label="desense row at 40 MHz")
     axes.set_xlabel("blocker offset from the LO (MHz), LO 1.0 GHz")
-    axes.set_ylabel("blocker for 1 dB of desensitization (dBm)")
+    axes.set_ylabel("blocker for 1 dB drop (dBm)")
     axes.legend(fontsize=7)
     finish(figure, axes, out / "desense_point.png", [f"line: {point_note}", f"square: {swept_note}"])
 
