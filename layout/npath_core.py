@@ -3,7 +3,8 @@ import klayout.db as db
 
 # SIZES (cells/mixer.spice, cells/nic.spice)
 SWITCH_W, SWITCH_L, SWITCH_NG = 180, 0.13, 36  # XS0 to XS270
-CSH_SIDE, CSH_UNITS = 73.5, 16  # XCI_P to XCQ_N, m per node
+CD_SIDE, CD_UNITS = 68.8, 8  # XCDI_P and XCDI_N together
+CCM_SIDE, CCM_UNITS = 73.5, 2  # XCI_P to XCQ_N, m per node
 PAIR_W, PAIR_L, PAIR_NG = 1200, 0.13, 240  # XM1, XM2
 PAIR_PARTS = 4
 CS_SIDE, CS_UNITS = 71, 5  # XCS
@@ -258,19 +259,22 @@ class Trunks:
 
 
 # FLOORPLAN
-CS_X = 2.0
-ARRAY_X = 76.0
-CSH_PITCH = CSH_SIDE + 2.0
-CS_PITCH = CS_SIDE + 2.0
-CENTER = ARRAY_X + 4 * CSH_PITCH - 1.0
+CENTER = 377.0
 ROW1_Y = 5.0
 ROW_PITCH = 10.0
 ROW2_Y = 91.0
-ARRAY_Y = ROW2_Y + 42.0
 HUB_Y = 11.0
 DEVICE_GAP = 4.0
 
-# trunks, bottom to top; SZ shares the top track with VSS out beside the C_sh array
+# capacitor rows above the NIC, split by a lane for the feeds of the upper rows
+ARRAY_Y = ROW2_Y + 42.0
+LANE_X = 189.0  # lane centre line
+LANE = 64.0
+UNIT_GAP = 2.0
+FEED = 6.0  # TopMetal1 feed width
+SZ_END = LANE_X - 3.2
+
+# trunks, bottom to top; SZ shares the top track with VSS, from the outer edge to the lane
 TRUNKS = {
     "VSS_RAIL": (0.5, 2.5), "N": (45.0, 48.0), "P": (49.0, 52.0), "SG": (53.0, 54.2),
     "DUMP": (55.2, 56.4), "VBB": (57.4, 58.6), "VBP": (59.6, 60.8), "CS": (61.8, 63.0),
@@ -280,8 +284,8 @@ TRUNKS = {
 }
 half = layout.create_cell("npath_half")
 spans = {name: (2.0, CENTER) for name in TRUNKS}
-spans["VSS"] = (ARRAY_X - 0.6, CENTER)
-spans["SZ"] = (2.0, ARRAY_X - 3.4)
+spans["VSS"] = (SZ_END + 1.0, CENTER)
+spans["SZ"] = (2.0, SZ_END)
 for name in ("S1", "S2", "SG", "VBP", "CS", "DUMP", "SA", "SD", "ST1", "ST2"):
     spans[name] = (2.0, CENTER - 40.0)
 for name in ("P", "N"):
@@ -522,41 +526,95 @@ for row in range(SINK_PARTS):
         grid(part, sink_x, 8.0, sink_offsets, [("d", drain), ("g", "SG"), ("s", "VSS_RAIL")])
 
 
-# C_SH ARRAY
-# Two columns per node, bottom plates on one Metal5 sheet to VSS, top plates joined on
-# TopMetal1 and brought down to the node's trunk.
-CSH_ROWS = CSH_UNITS // 2
-csh_cell = pcell("cmim", w=fmt(CSH_SIDE), l=fmt(CSH_SIDE))
-array_top = ARRAY_Y + (CSH_ROWS - 1) * CSH_PITCH + CSH_SIDE
-box(half, "Metal5", ARRAY_X - 0.6, ARRAY_Y - 0.6, CENTER, array_top + 0.6)
-for column in range(4):
-    ux = ARRAY_X + column * CSH_PITCH
-    for row in range(CSH_ROWS):
-        uy = ARRAY_Y + row * CSH_PITCH
-        place(half, csh_cell, ux, uy)
-        if row + 1 < CSH_ROWS:
-            box(half, "TopMetal1", ux + 20.0, uy + CSH_SIDE - 0.5, ux + CSH_SIDE - 20.0, uy + CSH_PITCH + 0.5)
-        if column % 2 == 0:
-            box(half, "TopMetal1", ux + CSH_SIDE - 0.5, uy + 20.0, ux + CSH_PITCH + 0.5, uy + CSH_SIDE - 20.0)
-    node = "P" if column < 2 else "N"
-    feed = (ux + 26.75, TRUNKS[node][0] - 1.0, ux + 46.75, ARRAY_Y + 1.0)
-    box(half, "TopMetal1", *feed)
-    vias(half, "TopVia1", feed[0], TRUNKS[node][0], feed[2], TRUNKS[node][1], inset=(0.42, 0.1))
-    box(half, "Metal5", ux + 2.0, TRUNKS["VSS"][0], ux + 22.0, ARRAY_Y)
+# CAPACITORS
+# TopMetal1 feeds run straight down over the NIC rows to their trunks. A feed from a top
+# plate starts on the unit's own TopMetal1; one from a bottom plate starts on a Metal5 tab
+# below the unit, with TopVia1 kept 2.4 um below the MIM and its TopMetal1 clear of the unit's.
+def feed(net, x, top):
+    y1, y2 = TRUNKS[net]
+    box(half, "TopMetal1", x, y1 - 1.0, x + FEED, top)
+    vias(half, "TopVia1", x, y1, x + FEED, y2, inset=(0.42, 0.1))
 
-# CS COLUMN
+
+def plate_feed(net, x, plate_y):
+    box(half, "Metal5", x, plate_y - 7.0, x + FEED, plate_y - 0.5)
+    vias(half, "TopVia1", x, plate_y - 6.5, x + FEED, plate_y - 2.0, inset=(0.42, 0.42))
+    feed(net, x, plate_y - 2.0)
+
+
+# units of one row, half on each side of the lane
+def split_row(side, count):
+    pitch = side + UNIT_GAP
+    left = [LANE_X - LANE / 2 - side - k * pitch for k in reversed(range(count // 2))]
+    return left + [2 * LANE_X - x - side for x in reversed(left)]
+
+
+# C_D
+# Columns in the row pattern ABBA, each column one kind over both rows: A has its top plate
+# on P and its bottom plate on N, B the reverse. Top plates of a column are joined on
+# TopMetal1 and bottom plates on one Metal5 sheet. The two feeds of a column run side by
+# side at its middle, and the right columns mirror the left ones, so P and N each get two
+# top-plate and two bottom-plate feeds of one shape.
+CD_PATTERN = "ABBA"
+CD_NETS = {"A": ("P", "N"), "B": ("N", "P")}  # top plate, bottom plate
+CD_ROWS = CD_UNITS // len(CD_PATTERN)
+CD_PITCH = CD_SIDE + UNIT_GAP
+cd_cell = pcell("cmim", w=fmt(CD_SIDE), l=fmt(CD_SIDE))
+cd_top = ARRAY_Y + (CD_ROWS - 1) * CD_PITCH + CD_SIDE
+for kind, ux in zip(CD_PATTERN, split_row(CD_SIDE, len(CD_PATTERN))):
+    top_net, bottom_net = CD_NETS[kind]
+    box(half, "Metal5", ux - 0.6, ARRAY_Y - 0.6, ux + CD_SIDE + 0.6, cd_top + 0.6)
+    for row in range(CD_ROWS):
+        uy = ARRAY_Y + row * CD_PITCH
+        place(half, cd_cell, ux, uy)
+        if row + 1 < CD_ROWS:
+            box(half, "TopMetal1", ux + 20.0, uy + CD_SIDE - 0.5, ux + CD_SIDE - 20.0, uy + CD_PITCH + 0.5)
+    near, far = ux + CD_SIDE / 2 - FEED - 1.5, ux + CD_SIDE / 2 + 1.5
+    if ux > LANE_X:
+        near, far = far, near
+    feed(top_net, near, ARRAY_Y + 1.0)
+    plate_feed(bottom_net, far, ARRAY_Y)
+
+# C_CM
+# P units left of the lane and N units right of it, bottom plates on one Metal5 sheet with
+# a bridge over the lane. Each side's top plates reach the lane on TopMetal1.
+ccm_y = cd_top + UNIT_GAP
+ccm_top = ccm_y + CCM_SIDE
+ccm_cell = pcell("cmim", w=fmt(CCM_SIDE), l=fmt(CCM_SIDE))
+ccm_x = split_row(CCM_SIDE, 2 * CCM_UNITS)
+for ux in ccm_x:
+    place(half, ccm_cell, ux, ccm_y)
+for units in (ccm_x[:CCM_UNITS], ccm_x[CCM_UNITS:]):
+    box(half, "Metal5", units[0] - 0.6, ccm_y - 0.6, units[-1] + CCM_SIDE + 0.6, ccm_top + 0.6)
+    for ux in units[:-1]:
+        box(half, "TopMetal1", ux + CCM_SIDE - 0.5, ccm_y + 20.0, ux + CCM_SIDE + UNIT_GAP + 0.5, ccm_top - 20.0)
+box(half, "Metal5", LANE_X - LANE / 2, ccm_y + 40.0, LANE_X + LANE / 2, ccm_y + 55.0)
+
+# lane, left to right: P, SZ, VSS on Metal5, S1, N
+# The lane is wider than its feeds need, so that P and N run far from SZ and S1, which
+# would otherwise couple to one node only.
+box(half, "Metal5", LANE_X - 2.0, TRUNKS["VSS"][0], LANE_X + 2.0, ccm_y + 55.0)
+lane_edge = LANE_X - LANE / 2 + 3.0
+box(half, "TopMetal1", lane_edge - 8.0, ccm_y + 5.0, lane_edge + FEED, ccm_y + 25.0)
+feed("P", lane_edge, ccm_y + 25.0)
+box(half, "TopMetal1", 2 * LANE_X - lane_edge - FEED, ccm_y + 5.0, 2 * LANE_X - lane_edge + 8.0, ccm_y + 25.0)
+feed("N", 2 * LANE_X - lane_edge - FEED, ccm_y + 25.0)
+
+# CS ROW
+# Top plates joined on TopMetal1 and bottom plates on one Metal5 sheet (SZ). The middle unit
+# feeds S1 and SZ down the lane.
+CS_PITCH = CS_SIDE + UNIT_GAP
+cs_y = ccm_top + UNIT_GAP
 cs_cell = pcell("cmim", w=fmt(CS_SIDE), l=fmt(CS_SIDE))
-cs_top = ARRAY_Y + (CS_UNITS - 1) * CS_PITCH + CS_SIDE
-box(half, "Metal5", CS_X - 0.6, ARRAY_Y - 0.6, CS_X + CS_SIDE + 0.6, cs_top + 0.6)
-box(half, "Metal5", CS_X + 2.0, TRUNKS["SZ"][0], CS_X + 30.0, ARRAY_Y)
-for row in range(CS_UNITS):
-    uy = ARRAY_Y + row * CS_PITCH
-    place(half, cs_cell, CS_X, uy)
-    if row + 1 < CS_UNITS:
-        box(half, "TopMetal1", CS_X + 20.0, uy + CS_SIDE - 0.5, CS_X + CS_SIDE - 20.0, uy + CS_PITCH + 0.5)
-feed = (CS_X + 40.0, TRUNKS["S1"][0] - 1.0, CS_X + 65.0, ARRAY_Y + 1.0)
-box(half, "TopMetal1", *feed)
-vias(half, "TopVia1", feed[0], TRUNKS["S1"][0], feed[2], TRUNKS["S1"][1], inset=(0.42, 0.1))
+cs_x = [LANE_X - CS_SIDE / 2 + (i - CS_UNITS // 2) * CS_PITCH for i in range(CS_UNITS)]
+box(half, "Metal5", cs_x[0] - 0.6, cs_y - 0.6, cs_x[-1] + CS_SIDE + 0.6, cs_y + CS_SIDE + 0.6)
+for i, ux in enumerate(cs_x):
+    place(half, cs_cell, ux, cs_y)
+    if i + 1 < CS_UNITS:
+        box(half, "TopMetal1", ux + CS_SIDE - 0.5, cs_y + 20.0, ux + CS_PITCH + 0.5, cs_y + CS_SIDE - 20.0)
+feed("S1", LANE_X + 3.0, cs_y + 1.0)
+plate_feed("SZ", LANE_X - 3.0 - FEED, cs_y)
+array_top = cs_y + CS_SIDE
 
 trunks.check()
 
@@ -593,4 +651,4 @@ label("LO270", "Metal3", *mirrored(*lo_labels[1]))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
-print("wrote", OUT, "size", width, "x", array_top + 0.6)
+print("wrote", OUT, "size", f"{width:g} x {array_top + 0.6:g}")

@@ -19,5 +19,6 @@ while not layers.at_end():
     props.visible = (props.source_layer, props.source_datatype) in SHOWN
     layers.next()
 view.zoom_fit()
-view.save_image(PNG, 900, 820)
+bounds = view.active_cellview().cell.dbbox()
+view.save_image(PNG, 900, round(900 * bounds.height() / bounds.width()) + 40)
 print("wrote", PNG)
