@@ -11,10 +11,11 @@ a unit count is one edit. `make layout` writes build/gds/npath_core.gds, and
 
 ## Floorplan
 
-The core is 754 x 736 um (552,207 um^2 as signoff measures it). The script draws the left half
-(NIC I, switches S0 and S180, C_sh of BBI_P and BBI_N, Cs of NIC I) and places it twice, the
-second time mirrored about the centre line, so the I and Q paths are exact mirror images.
-From the bottom up:
+The core is 754 x 422 um (315,900 um^2 as signoff measures it, against 552,207 um^2 with
+the single shunt capacitor of 16 units per node). The script draws the left half (NIC I,
+switches S0 and S180, C_d of the I pair, C_cm of BBI_P and BBI_N, Cs of NIC I) and places it
+twice, the second time mirrored about the centre line, so the I and Q paths are exact mirror
+images. From the bottom up:
 
 - Switch and sink rows (y 3 to 43 um). The four switches (180 um, 36 fingers each) sit in a
   2 x 2 block around the RF hub at the centre. Beside them, the sinks K1 and K2 of each NIC
@@ -23,18 +24,30 @@ From the bottom up:
   DUMP device (80 um) sit in a column of their own at the outer edge.
 - Channel (y 45 to 88 um). One horizontal Metal5 trunk per net: the baseband nodes, SG,
   DUMP, VBB, the NIC bias inputs, CS, the sources of the degenerated devices (SA, SD, ST2,
-  ST1), S2, S1, VDD and VSS on top. Devices reach the trunks through Metal4 verticals. A Metal5
-  rail at the bottom edge carries VSS to the nMOS sources and taps below the channel.
+  ST1), S2, S1, VDD, and on top SZ from the outer edge to the feed lane and VSS from there
+  to the centre. Devices reach the trunks through Metal4 verticals. A Metal5 rail at the
+  bottom edge carries VSS to the nMOS sources and taps below the channel.
 - NIC rows (y 90 to 129 um). From the outer edge: the row of 2 x 16.2 um rppd units with the
   Rz row above it, the tail T1 as four parts of 200 um (40 fingers) stacked in one column, the
   cross-coupled pair in two rows, and T2 like T1. The reference device TD and the CM
   amplifier (TA, AP, AN, AR) form one row above the pair.
-- Capacitors (y 133 um to the top). C_sh is an 8 x 8 array of 73.5 um cmim units at 75.5 um
-  pitch, two columns per node in the order BBI_P, BBI_N, BBQ_N, BBQ_P. The bottom plates
-  share one Metal5 sheet tied to VSS, and each node's top plates are joined on TopMetal1 and
-  brought down to its trunk by two TopMetal1 feeds. Cs is a column of five 71 um units beside
-  the array on each side, its bottom plates a separate Metal5 island (SZ) and its top plates
-  brought to S1 on TopMetal1.
+- Capacitors (y 133 um to the top), four rows per half. C_d takes the two lower rows as four
+  columns of 68.8 um units at 70.8 um pitch, two on each side of a 64 um feed lane at
+  x 189 um. C_cm is the third row, two 73.5 um units of BBI_P left of the lane and two of
+  BBI_N right of it. Cs is the top row, five 71 um units across the whole half.
+
+Every capacitor reaches its trunk on a TopMetal1 feed (6 um wide) that runs straight down
+over the NIC rows and lands on the trunk with TopVia1. A feed from a top plate starts on the
+unit's own TopMetal1. A feed from a bottom plate starts on a Metal5 tab below the unit, which
+carries the TopVia1 2.4 um clear of the MIM, and its TopMetal1 ends 2 um below the MIM.
+The C_d feeds leave the bottom of their columns. The rows above C_d reach their trunks
+through the lane, whose feeds are, from left to right, BBI_P (from C_cm), SZ and S1 (from the
+middle Cs unit) and BBI_N (from C_cm), with the C_cm bottom plates' VSS on a 4 um Metal5
+strip at its centre. The C_cm bottom plates share one Metal5 sheet per side, joined by a
+bridge over the lane, and the Cs bottom plates share one sheet (SZ).
+
+The core holds 169,363 um^2 of MIM (per half, eight C_d units, four C_cm units and five Cs
+units), under the 174,800 um^2 of the kit's rule MIM.gR.
 
 Every MOS device has the same wiring: the fingers reach Metal2 and Metal3 over half of the
 channel only (drains in the lower half, sources in the upper), the drains and sources form two
@@ -65,7 +78,7 @@ Every port is labelled on its pin layer in the top cell.
 | IB_NIC_I, IB_NIC_Q | Metal5 | trunk at y 59.6 to 60.8, left and right ends |
 | VBB | Metal5 | trunk at y 57.4 to 58.6 |
 | VDD | Metal5 | trunk at y 81 to 84 |
-| VSS | Metal5 | rail at y 0.5 to 2.5 (also the trunk at y 85 to 88 and the C_sh sheet) |
+| VSS | Metal5 | rail at y 0.5 to 2.5 (also the trunk at y 85 to 88, from x 187 to 567) |
 
 ## Matching
 
@@ -87,7 +100,16 @@ Every port is labelled on its pin layer in the top cell.
 - Rz. Ten identical rppd units of 2 x 1.6 um at 3 um pitch. The eight inner units are in
   parallel between SZ and S2, and the two end units are dummies shorted to SZ, which LVS
   drops.
-- Cs and C_sh. Arrays of identical cmim units, 71 um and 73.5 um.
+- C_d. Eight identical 68.8 um units per pair in four columns, in the row pattern ABBA over
+  both rows. Every column holds one kind: A has its top plate on P and its bottom plate on N,
+  B the reverse. Both kinds have their centroid on the lane's centre line, and each node
+  carries four bottom plates, whose capacitance to the substrate loads P and N alike. The
+  top plates of a column are joined on TopMetal1 and its bottom plates on one Metal5 sheet.
+  Each column has two feeds side by side at its middle, one per plate, and the two right
+  columns mirror the two left ones, so each node gets two top-plate and two bottom-plate
+  feeds of one shape, landing on its trunk.
+- C_cm and Cs. Rows of identical cmim units, 73.5 um and 71 um. The BBI_P and BBI_N units of
+  C_cm mirror each other about the lane, and so do their feeds.
 - Switches. The 2 x 2 block is symmetric about the hub in both axes. Each drain band joins
   the hub the same way, and every LO line is the same Metal3 strip, 6 um from its label to
   its switch.
@@ -95,47 +117,61 @@ Every port is labelled on its pin layer in the top cell.
 ## RF budget
 
 The RF node holds the tightest row (S11 at ss_hot). The drawn RF net was kept within 150 fF
-of what the schematic carried (15 fF of Cw_rf plus the switch junctions). Figures are from the
-extracted layout of the signoff run of signoff/npath_core.toml on commit 139c97f.
+of what the schematic carried (15 fF of Cw_rf plus the switch junctions). The figures after
+the split are from the extracted layout of the signoff run of signoff/npath_core.toml on
+commit 2a1b054, those before from `make extracted` on commit b4ed8c7 (the 16-unit shunt
+capacitor), which gave the same figures as the run on 139c97f.
 
-| Part of the RF net | Schematic | Extracted |
+| Part of the RF net | Schematic | Before the split | After the split |
+| --- | --- | --- | --- |
+| Wiring to the baseband nodes | | 89.9 fF (22.4 to 22.5 fF to each) | 89.9 fF (22.4 to 22.5 fF to each) |
+| Wiring to the LO lines | | 19.2 fF (4.8 fF to each) | 19.2 fF (4.8 fF to each) |
+| Wiring to VSS | | 3.7 fF | 3.7 fF |
+| Wiring, total | 15 fF (Cw_rf) | 112.7 fF | 112.7 fF |
+| Switch junctions on RF | | 34.2 um^2, 193.7 um per switch | unchanged |
+
+The split left the switch block, the hub and the trunks as they were, and the RF net's
+wiring is unchanged. The whole core's wiring capacitance (signoff's figure
+npath_core.wiring_fF) is 10,818 fF, against 10,739 fF before the split. Counted per net, the
+largest totals are on SG (about 1.66 pF per NIC, mostly the gate strips of the eight sink
+parts), the baseband nodes (below) and S1 and S2 (0.47 to 0.58 pF each, against 38 pF of Cs).
+
+| Node | Before the split | After the split |
 | --- | --- | --- |
-| Wiring to the baseband nodes | | 89.9 fF (22.4 to 22.5 fF to each) |
-| Wiring to the LO lines | | 19.2 fF (4.8 fF to each) |
-| Wiring to VSS | | 3.7 fF |
-| Wiring, total | 15 fF (Cw_rf) | 112.7 fF |
-| Switch junctions on RF | | 34.2 um^2, 193.7 um per switch |
+| BBI_P, BBQ_P | 1,269 fF | 1,339 fF |
+| BBI_N, BBQ_N | 1,331 fF | 1,400 fF |
 
-The extracted RF wiring grew from 100.4 fF to 112.7 fF with the switches, from 160 um to
-180 um, which is the same ratio, and stays within the budget. The whole core's wiring
-capacitance (signoff's figure npath_core.wiring_fF) is 10,762 fF, against 3,924 fF for the
-previous sizes. Counted per net, the largest totals are on SG (about 1.65 pF per NIC, mostly
-the gate strips of the eight sink parts), the baseband nodes (1.27 to 1.33 pF each, against
-130 pF) and S1 and S2 (0.49 to 0.57 pF each, against 38 pF of Cs).
+Each node gains about 70 fF, mostly from P to N (353 fF against 272 fF before). The C_d
+columns of the two kinds face each other at 0.8 um on Metal5, and the two feeds of each
+column run 3 um apart. That capacitance adds to C_d and loads both nodes alike.
+
+The difference between P and N comes mostly from the NIC rows, which the split left as they
+were (SG takes 200 fF from P and 278 fF from N). To VSS, P carries 443 fF and N 419 fF. A
+trial extraction with the pattern BAAB gave 433 fF and 429 fF, so about 10 fF of the
+difference follows the outer C_d columns, whose top plates have an open edge, and the rest
+comes from the channel and the NIC rows. We keep ABBA, which gives the outer top plates to
+P, the node with the smaller total.
 
 ## Extracted netlist
 
-Magic extracts one device per gate finger, 2,786 MOS devices in all (912 with the previous
-sizes, on which rx_1g already could not finish in its 20 minutes). `make extracted` runs `signoff extract layout/extract.toml
-npath_core` and tools/merge_fingers.py, which merges fingers that share their nets and width
-into multi-finger devices (31 MOS devices) and keeps every coupling capacitor. Both
-configurations simulate build/extracted/npath_core_merged.spice as the core's `extracted`
-netlist, which signoff matches against the schematic in the same run. Without the GDS the
-match fails, and so does every bench that instantiates the core.
+Magic extracts one device per gate finger, 2,778 MOS devices in all (912 with the previous
+sizes, on which rx_1g already could not finish in its 20 minutes). `make extracted` runs
+`signoff extract layout/extract.toml npath_core` and tools/merge_fingers.py, which merges
+fingers that share their nets and width into multi-finger devices (31 MOS devices) and keeps
+every coupling capacitor. Both configurations simulate build/extracted/npath_core_merged.spice
+as the core's `extracted` netlist, which signoff matches against the schematic in the same
+run. Without the GDS the match fails, and so does every bench that instantiates the core.
 
 ## Sign-off of the core
 
-`signoff run signoff/npath_core.toml -j 3` on commit 139c97f ended in SIGNOFF OPEN, with one
-node-load unit (RN) per NIC. The whole run of commit 62f7679, with the two units of
-cells/nic.spice (RN1 and RN2), gave the same verdict, a wiring total of 10,805 fF and a kick
-decay of 51.2, 42.3 and 62.0 dB at tt, ss_hot and ff_cold. The table is from 139c97f:
+`signoff run -j 2 signoff/npath_core.toml` on commit 2a1b054 ended in SIGNOFF PASS.
 
 | Check | Result |
 | --- | --- |
-| lvs | pass (Magic and netgen, parallel devices and series resistors merged, dummies dropped) |
-| pex | pass, npath_core.wiring_fF = 10,762 fF |
-| drc | open: only MIM.gR (396,154 um^2 of MIM against the kit's recommended 174,800 um^2 per chip), listed in signoff/pending |
-| spec | pass, kick decay with the clock held (core_kick) 50.0 dB at tt, 42.0 dB at ss_hot, 60.0 dB at ff_cold, minimum 20 dB |
+| lvs | pass, 112 devices and 14 ports (Magic and netgen, parallel devices and series resistors merged, dummies dropped) |
+| pex | pass, npath_core.wiring_fF = 10,818 fF |
+| drc | pass, MIM.gR included (169,363 um^2 of MIM) |
+| spec | pass, kick decay with the clock held (core_kick) 55.8 dB at tt, 47.6 dB at ss_hot, 66.2 dB at ff_cold, minimum 20 dB |
 | faults | pass, pair_pattern_typo is caught by lvs |
 
 The kick row uses benches/core_kick.sp, which holds lo_gen, tia and bias as schematics around
@@ -146,10 +182,11 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-`signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on commits 64b6147 to 8715d8a
-(one layout), with the extracted core and the other blocks as schematics, and the same run
-with `--schematic` (schematic core, without RF or baseband wire loads, since those routes are
-drawn in the core):
+These runs are from the previous layout, with the 16-unit shunt capacitor per node, and were
+not taken again after the split. `signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on
+commits 64b6147 to 8715d8a (one layout), with the extracted core and the other blocks as
+schematics, and the same run with `--schematic` (schematic core, without RF or baseband wire
+loads, since those routes are drawn in the core):
 
 | Bench, corner | Figure | Schematic | Extracted core |
 | --- | --- | --- | --- |
@@ -170,10 +207,10 @@ drawn in the core):
 | | NIC share of the output noise | 55.6% | 55.6% |
 | | TIA share of the output noise | 33.4% | 33.4% |
 
-The drawn core costs 0.09 dB of S11 at ss_hot, the tightest row, which keeps 1.32 dB of
+That drawn core cost 0.09 dB of S11 at ss_hot, the tightest row, which keeps 1.32 dB of
 margin, and 0.21 dB at tt. The kick decay and the noise figure move by less than 0.01 dB.
 Image rejection drops by 4.7 dB at tt and stays 21 dB above its limit, as it did with the
-previous sizes. The extracted core draws 0.2 to 0.3 mW less. Neither cause was traced.
+previous sizes. The extracted core drew 0.2 to 0.3 mW less. Neither cause was traced.
 
 ngspice reported these times for the runs above (one thread, two runs at once on a shared
 machine):
@@ -187,7 +224,7 @@ machine):
 | noise, tt | 1.4 s | 2.1 s |
 
 The extracted core about doubles the time of rx_1g (1.9 times at tt, 2.3 times at ss_hot).
-With the previous sizes the two took about the same time. The merged netlist now holds 756
-coupling capacitors, 472 of them under 1 fF. desense and nic_running were not run on it
-yet, and the whole sign-off run of signoff/npath_rx.toml should be timed again before
-CI relies on it.
+With the previous sizes the two took about the same time. The merged netlist then held 756
+coupling capacitors, 472 of them under 1 fF, and holds 732, 469 of them under 1 fF, after
+the split. desense and nic_running were not run on it yet, and the whole sign-off run of
+signoff/npath_rx.toml should be timed again before CI relies on it.

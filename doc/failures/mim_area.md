@@ -5,5 +5,7 @@ The kit's DRC deck reports MIM.gR on the drawn core: 396,154 um^2 of MIM (64 C_s
 rule is a recommendation, and the area follows from the architecture's 130 pF of C_sh per
 baseband node.
 
-Not fixed in the layout. The row stands in signoff/pending until the architecture settles
-on a denser shunt capacitor or the recommendation is accepted for this product.
+Fix: cells/mixer.spice splits the shunt capacitor into a differential C_d of eight 68.8 um
+units per pair and a common-mode C_cm of two 73.5 um units per node, which keeps 130 pF for
+the differential mode. The core now holds 169,363 um^2 of MIM, DRC passes MIM.gR, and the row
+is gone from signoff/pending (signoff run of signoff/npath_core.toml on commit 2a1b054).
