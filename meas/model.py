@@ -173,8 +173,14 @@ def characterize(blocks, f_lo, steps):
     p["c_pad"] = fits.capacitance(f, -ac["pad"][1], f_lo) - p["c_ac"]
     if p["c_pad"] <= 0:
         raise MeasError("the input coupling shows no pad capacitance")
-    p["c_node"] = c_a + c_in
     p["g_node"] = g_a
+
+    # each node's capacitance with both nodes of the pair in phase, which C_d does not carry
+    cm = read_complex(blocks.record("core_cm.txt"), ["p", "n"])
+    p["c_cm"] = fits.capacitance(cm["p"][0], -cm["p"][1] / 0.5, f_lo)
+    p["c_d"] = (c_a + c_in - p["c_cm"]) / 2
+    if p["c_d"] <= 0:
+        raise MeasError(f"the pair shows no differential capacitance ({c_a + c_in:.3g} F against {p['c_cm']:.3g} F in common mode)")
 
     blocks.run("nic_pair", PAIR_S1=blocks.pair[0], PAIR_S2=blocks.pair[1])
     sweep = read_wrdata(blocks.record("nic_pair.txt"), ["short"])

@@ -16,8 +16,9 @@ module npath_rx_model (
     input  real  sw_vs,                        // width of the knee
     input  real  sw_c3,                        // third-order term of the switch current
 
-    input  real  c_node,                       // shunt capacitance of each baseband node
-    input  real  g_node,                       // its conductance to ground
+    input  real  c_cm,                         // each baseband node to ground
+    input  real  c_d,                          // between the two nodes of a pair
+    input  real  g_node,                       // each node's conductance to ground
 
     input  real  nic_gm,                       // pair transconductance
     input  real  nic_k3,                       // pair third-order term, per volt squared
@@ -141,14 +142,15 @@ module npath_rx_model (
       x2_next[p] = x2[p] + (1.0 - $exp(-tia_w2 * step_s)) * (u - x2[p]);
 
       // NODES
-      // C_F couples each node to the opposite output, whose feedthrough d moves with the
-      // node difference, so the difference mode sees c_node + C_F (1 + d)
+      // The common mode sees c_cm + C_F. C_F couples each node to the opposite output, whose
+      // feedthrough d moves with the node difference, so the difference mode sees
+      // c_cm + 2 c_d + C_F (1 + d).
       rhs_p = i_sw[p] - g_node * v_bb[p] - i_z
               - (v_bb[p] + 0.5 * v_od[p]) / tia_rf - 0.5 * tia_cf * dv_state;
       rhs_n = i_sw[p + 2] - g_node * v_bb[p + 2] + i_z
               - (v_bb[p + 2] - 0.5 * v_od[p]) / tia_rf + 0.5 * tia_cf * dv_state;
-      dv_c = (rhs_p + rhs_n) / (2.0 * (c_node + tia_cf));
-      dv_d = (rhs_p - rhs_n) / (c_node + tia_cf * (1.0 + d_eff));
+      dv_c = (rhs_p + rhs_n) / (2.0 * (c_cm + tia_cf));
+      dv_d = (rhs_p - rhs_n) / (c_cm + 2.0 * c_d + tia_cf * (1.0 + d_eff));
       v_bb_next[p] = v_bb[p] + step_s * (dv_c + 0.5 * dv_d);
       v_bb_next[p + 2] = v_bb[p + 2] + step_s * (dv_c - 0.5 * dv_d);
     end

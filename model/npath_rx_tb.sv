@@ -14,7 +14,7 @@ module npath_rx_tb;
   // PARAMETERS
   real r_source, c_pad, c_ac, c_rf;
   real sw_slope, sw_vt, sw_vs, sw_c3;
-  real c_node, g_node;
+  real c_cm, c_d, g_node;
   real nic_gm, nic_k3, nic_rz, nic_cs;
   real tia_rf, tia_cf, tia_d, tia_r1, tia_w1, tia_r2, tia_w2, tia_k3, tia_vsat;
 
@@ -31,7 +31,7 @@ module npath_rx_tb;
       .lo0(lo[0]), .lo90(lo[1]), .lo180(lo[2]), .lo270(lo[3]),
       .r_source, .c_pad, .c_ac, .c_rf,
       .sw_slope, .sw_vt, .sw_vs, .sw_c3,
-      .c_node, .g_node,
+      .c_cm, .c_d, .g_node,
       .nic_gm, .nic_k3, .nic_rz, .nic_cs,
       .tia_rf, .tia_cf, .tia_d, .tia_r1, .tia_w1, .tia_r2, .tia_w2, .tia_k3, .tia_vsat,
       .v_rfin, .v_node_i, .v_node_q, .v_out_i, .v_out_q
@@ -79,7 +79,8 @@ module npath_rx_tb;
     sw_vt = required("sw_vt");
     sw_vs = required("sw_vs");
     sw_c3 = required("sw_c3");
-    c_node = required("c_node");
+    c_cm = required("c_cm");
+    c_d = required("c_d");
     g_node = required("g_node");
     nic_gm = required("nic_gm");
     nic_k3 = required("nic_k3");

@@ -1,5 +1,5 @@
-* core_ac: baseband node admittance of the core (shunt capacitor and NIC), switches off,
-* and the capacitance of the RF node and of the input coupling
+* core_ac: baseband node admittance of the core (shunt capacitors and NIC), switches off,
+* differential and common mode, and the capacitance of the RF node and of the input coupling
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/rf_coupling.spice
@@ -37,6 +37,13 @@ op
 wrdata $OPFILE v(vbb) v(vocm)
 ac dec 20 100k 3g
 wrdata core_ac.txt i(vp) i(vn) i(vrf) i(vpad) i(vac)
+
+* COMMON MODE
+* Both nodes of the I pair in phase, with the RF node held
+alter vn acphase=0
+alter vrf acmag=0
+ac dec 20 100k 3g
+wrdata core_cm.txt i(vp) i(vn)
 rusage totalcputime
 .endc
 .end
