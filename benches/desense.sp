@@ -1,17 +1,17 @@
-* desense: gain at LO + 5 MHz without and with a -8 dBm blocker at LO + 40 MHz, LO 1.0 GHz
+* desense: receiver at LO 1.0 GHz, wanted tone at LO + 5 MHz (-40 dBm) and a blocker of EMF $BLOCKER V at LO + 40 MHz
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/cells/npath_rx.spice
 .include $ROOT/benches/adc_load.spice
 
 .param flo=1e9
 .param emf=6.325m
-.param blocker=0
 
 VDD vdd 0 {vdd}
 
 * PORT
-* -8 dBm available is 0.2518 V of EMF into 50 Ohm
 VRF rfin far dc 0 portnum 1 z0 50 sin(0 {emf} {flo+5e6})
-VFAR far 0 sin(0 {blocker} {flo+40e6})
+VFAR far 0 sin(0 $BLOCKER {flo+40e6})
 
 * CLOCK
 VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
@@ -28,8 +28,7 @@ XADC4 qoutn 0 adc_load
 * figures by less than 0.03 dB (doc/bench_speed.md).
 .option chgtol=1e-13
 
-* KLU, because the default sparse solver spent 40% of the run factoring the matrix. noise.sp
-* keeps the default, because KLU breaks .noise.
+* KLU, because the default sparse solver spent 40% of the run factoring the matrix
 .option klu
 
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
@@ -38,12 +37,7 @@ XADC4 qoutn 0 adc_load
 set num_threads=1
 save v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
 tran 5p 350n 0 10p
-wrdata clean.txt v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
-alterparam blocker=0.2518
-reset
-save v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
-tran 5p 350n 0 10p
-wrdata blocked.txt v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
+wrdata $RECORD v(rfin) v(ioutp) v(ioutn) v(qoutp) v(qoutn) vdd#branch
 rusage totalcputime
 .endc
 .end

@@ -14,11 +14,11 @@ import sys
 import numpy as np
 
 from meas import MeasError, fits, run_command
+from meas.decks import ROOT, Decks
 from meas.figures import emit
 from meas.tones import gain_db, phasors, s11_db
 from meas.waves import read_complex, read_wrdata
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 BINARY = pathlib.Path("build/model/npath_rx_tb")
 R_SOURCE = 50.0
@@ -42,22 +42,6 @@ def dbm_of_available(amplitude):
 def intercept_dbm(power_dbm, product_dbm):
     """Third-order intercept from the input power of each tone and the input-referred product."""
     return power_dbm + (power_dbm - product_dbm) / 2
-
-
-def render(name, text, tokens):
-    """A deck with every $NAME token replaced by its value."""
-    missing = set()
-
-    def value(match):
-        if match.group(1) not in tokens:
-            missing.add(match.group(1))
-            return match.group(0)
-        return str(tokens[match.group(1)])
-
-    text = re.sub(r"\$([A-Z][A-Z_0-9]*)", value, text)
-    if missing:
-        raise MeasError(f"{name}: no value for {', '.join(sorted(missing))}")
-    return text
 
 
 SIGNALS = ("out_i", "out_q", "rfin", "node_i", "node_q")
@@ -85,19 +69,11 @@ def parse_bins(text, count):
     return [found[k] for k in range(count)]
 
 
-class Blocks:
-    """Decks of benches/model, run with ngspice in the signoff run folder."""
+class Blocks(Decks):
+    """Decks of benches/model, each run waits for ngspice and checks that the bias started."""
 
     def __init__(self, folder):
-        self.folder = pathlib.Path(folder)
-        self.header = os.environ.get("SIGNOFF_HEADER", "")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST", "")
-        for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
-            if not path or not os.path.isfile(path):
-                raise MeasError(f"{name} names no file")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not np.isfinite(self.vdd):
-            raise MeasError("SIGNOFF_VDD is not set")
+        super().__init__(folder, DECKS)
         text = pathlib.Path(self.netlist).read_text()
         if "xnici_xcore_s1" in text:
             self.pair = ("xcore.xnici_xcore_s1", "xcore.xnici_xcore_s2")
@@ -106,31 +82,14 @@ class Blocks:
         else:
             raise MeasError("the netlist holds neither the extracted nor the schematic core")
 
-    def run(self, name, **tokens):
-        tokens = {
-            "SIGNOFF_HEADER": self.header,
-            "SIGNOFF_NETLIST": self.netlist,
-            "ROOT": str(ROOT),
-            "VDD": f"{self.vdd:g}",
-            "OPFILE": f"{name}_op.txt",
-            **tokens,
-        }
-        text = render(f"{name}.sp", (DECKS / f"{name}.sp").read_text(), tokens)
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise MeasError(f"ngspice stopped on {name}.sp with code {done.returncode}")
+    def run(self, name, template=None, **tokens):
+        text = super().run(name, template, **tokens)
         if f"{name}_op.txt" in text:
             op = read_wrdata(str(self.folder / f"{name}_op.txt"), ["vbb", "vocm"])
             vbb = op["vbb"][1][-1]
             if not VBB_WINDOW[0] <= vbb <= VBB_WINDOW[1]:
                 raise MeasError(f"{name}.sp: VBB is {vbb:.4g} V at the operating point, the bias did not start")
         return self.folder
-
-    def record(self, name):
-        return str(self.folder / name)
 
 
 def characterize(blocks, f_lo, steps):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas import model
+from meas import decks, model
 
 
 def line(index, frequency, values):
@@ -34,9 +34,9 @@ def test_parse_bins_fails_on_a_missing_or_garbled_bin():
 
 def test_render_fills_longest_names_first_and_fails_on_a_left_token():
     text = "tran $STEP $STOP\n.include $S/x"
-    assert model.render("deck", text, {"STEP": "2p", "STOP": "11n", "S": "/a"}) == "tran 2p 11n\n.include /a/x"
+    assert decks.render("deck", text, {"STEP": "2p", "STOP": "11n", "S": "/a"}) == "tran 2p 11n\n.include /a/x"
     with pytest.raises(MeasError):
-        model.render("deck", text, {"STEP": "2p", "S": "/a"})
+        decks.render("deck", text, {"STEP": "2p", "S": "/a"})
 
 
 def test_powers_of_a_50_ohm_source():
