@@ -18,8 +18,9 @@ test: deps
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
 # The configurations run side by side, because the core's DRC and LVS run on one thread.
 # signoff starts the benches in the order of the locked rows, which puts nic_running last of
-# the long ones, so it runs more of them at once than there are cores. Each is one thread.
-SIGNOFF_JOBS ?= 12
+# the long ones, so it runs half as many again as there are cores. Each ngspice run is one
+# thread.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 check:
 	$(MAKE) --no-print-directory -j3 test model extracted

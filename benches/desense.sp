@@ -14,7 +14,10 @@ VRF rfin far dc 0 portnum 1 z0 50 sin(0 {emf} {flo+5e6})
 VFAR far 0 sin(0 $BLOCKER {flo+40e6})
 
 * CLOCK
-VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+* Square wave with tanh edges, 24 ps from 10% to 90% like a 30 ps ramp. Every corner of a
+* pulse source is a breakpoint, after which ngspice restarts at first order with a tenth of
+* the step.
+BCK clksrc 0 V = {vdd} * (0.5 + 0.5 * tanh({2.197 / (4 * pi * flo * 24e-12)} * sin({4 * pi * flo} * (time - 15e-12))))
 RCK clksrc clk 50
 
 XRX rfin clk ioutp ioutn qoutp qoutn vdd 0 npath_rx
@@ -28,8 +31,8 @@ XADC4 qoutn 0 adc_load
 * figures by less than 0.03 dB (doc/bench_speed.md).
 .option chgtol=1e-13
 
-* KLU, because the default sparse solver spent 40% of the run factoring the matrix
-.option klu
+* KLU and the truncation tolerance of rx_1g
+.option klu trtol=14
 
 .ic v(xrx.xrx.xlo.i)=0 v(xrx.xrx.xlo.ib)={vdd} v(xrx.xrx.xlo.q)=0 v(xrx.xrx.xlo.qb)={vdd}
 

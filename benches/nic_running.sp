@@ -5,7 +5,10 @@
 VDD vdd 0 {vdd}
 VRF rfin 0 dc 0 portnum 1 z0 50
 .param flo=1e9
-VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+* Square wave with tanh edges, 24 ps from 10% to 90% like a 30 ps ramp. Every corner of a
+* pulse source is a breakpoint, after which ngspice restarts at first order with a tenth of
+* the step.
+BCK clksrc 0 V = {vdd} * (0.5 + 0.5 * tanh({2.197 / (4 * pi * flo * 24e-12)} * sin({4 * pi * flo} * (time - 15e-12))))
 RCK clksrc clk 50
 
 XRX rfin clk ioutp ioutn qoutp qoutn bbip bbin bbqp bbqn vdd 0 npath_rx_nodes
@@ -28,9 +31,9 @@ XKIN 0 bbin cap_cmim w=18.2u l=18.2u
 XKQP kickp bbqp cap_cmim w=18.2u l=18.2u
 XKQN 0 bbqn cap_cmim w=18.2u l=18.2u
 
-* KLU, because the default sparse solver spent 40% of the run factoring the matrix. noise.sp
-* keeps the default, because KLU breaks .noise.
-.option klu
+* KLU and the truncation tolerance of rx_1g. The kick decays at tt and ss_hot stayed within
+* 0.001 dB of the default tolerance.
+.option klu trtol=14
 
 .ic v(xrx.xlo.i)=0 v(xrx.xlo.ib)={vdd} v(xrx.xlo.q)=0 v(xrx.xlo.qb)={vdd}
 

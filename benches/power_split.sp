@@ -43,7 +43,10 @@ VRF rfin far dc 0 portnum 1 z0 50 sin(0 {emf} {flo+5e6})
 VFAR far 0 sin(0 {emf} {flo+40e6})
 
 * CLOCK
-VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+* Square wave with tanh edges, 24 ps from 10% to 90% like a 30 ps ramp. Every corner of a
+* pulse source is a breakpoint, after which ngspice restarts at first order with a tenth of
+* the step.
+BCK clksrc 0 V = {vdd} * (0.5 + 0.5 * tanh({2.197 / (4 * pi * flo * 24e-12)} * sin({4 * pi * flo} * (time - 15e-12))))
 RCK clksrc clk 50
 
 XRX rfin clk ioutp ioutn qoutp qoutn bbip bbin bbqp bbqn vdd 0 rx_split
@@ -52,8 +55,8 @@ XADC2 ioutn 0 adc_load
 XADC3 qoutp 0 adc_load
 XADC4 qoutn 0 adc_load
 
-* Same solver as rx_1g
-.option klu
+* Same solver and truncation tolerance as rx_1g
+.option klu trtol=14
 
 .ic v(xrx.xlo.i)=0 v(xrx.xlo.ib)={vdd} v(xrx.xlo.q)=0 v(xrx.xlo.qb)={vdd}
 
