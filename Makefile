@@ -17,10 +17,10 @@ test: deps
 
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
 # The configurations run side by side, because the core's DRC and LVS run on one thread.
-# signoff starts the benches in the order of the locked rows, which puts nic_running last of
-# the long ones, so it runs half as many again as there are cores. Each ngspice run is one
-# thread.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# signoff starts the benches in the order of the locked rows, which puts nic_running, the
+# longest run, behind the other long ones. Two and a half jobs a core start it with them.
+# Each ngspice run is one thread, and desense runs two.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 5 / 2 )))
 
 check:
 	$(MAKE) --no-print-directory -j3 test model extracted
@@ -73,6 +73,7 @@ bench-times:
 SWEEP_JOBS ?= 3
 
 crossed-corners: deps extracted
+	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossed_loops.toml
 	$(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossed.toml
 
 rx-mismatch: deps extracted

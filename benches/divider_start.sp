@@ -7,10 +7,7 @@
 * The ramp is ten times faster than in bias_startup. It still passes every supply level
 * slowly against the latches, and it gives a symmetric state fewer clock periods to break away.
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
-* Square wave with tanh edges, 24 ps from 10% to 90% like a 30 ps ramp. Every corner of a
-* pulse source is a breakpoint, after which ngspice restarts at first order with a tenth of
-* the step.
-BCK clksrc 0 V = {vdd} * (0.5 + 0.5 * tanh({2.197 / (4 * pi * flo * 24e-12)} * sin({4 * pi * flo} * (time - 15e-12))))
+VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
 RCK clksrc clk 50
 
 XLO clk lo0 lo90 lo180 lo270 vdd 0 lo_gen

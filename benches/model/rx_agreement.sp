@@ -9,10 +9,7 @@
 
 VDD vdd 0 {vdd}
 VRF rfin 0 dc 0 portnum 1 z0 50 sin(0 {emf} {flo+5e6})
-* Square wave with tanh edges, 24 ps from 10% to 90% like a 30 ps ramp. Every corner of a
-* pulse source is a breakpoint, after which ngspice restarts at first order with a tenth of
-* the step.
-BCK clksrc 0 V = {vdd} * (0.5 + 0.5 * tanh({2.197 / (4 * pi * flo * 24e-12)} * sin({4 * pi * flo} * (time - 15e-12))))
+VCK clksrc 0 pulse(0 {vdd} 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
 RCK clksrc clk 50
 
 XRX rfin clk ioutp ioutn qoutp qoutn vdd 0 npath_rx
