@@ -17,10 +17,10 @@ test: deps
 
 # The whole sign-off run of every configuration, each bench at every corner with its mismatch samples
 # The configurations run side by side, because the core's DRC and LVS run on one thread.
-# signoff starts the benches in the order of the locked rows, which puts nic_running, the
-# longest run, behind the other long ones. Two and a half jobs a core start it with them.
-# Each ngspice run is one thread, and desense runs two.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 5 / 2 )))
+# One job a core. Each ngspice run is one thread, and desense runs two. With two and a half
+# jobs a core the same runs took 40.5 minutes and 249 CPU-min on 8 cores, against about 34
+# minutes with one and a half (doc/bench_speed.md).
+SIGNOFF_JOBS ?= $(shell nproc)
 
 check:
 	$(MAKE) --no-print-directory -j3 test model extracted

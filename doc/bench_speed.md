@@ -6,6 +6,59 @@ Most of the sign-off run's time goes into the transients that run the LO at 1.0 
 iterations, and the 10 ps step limit and the clock edges set the number of time points. On the
 second receiver's extracted core the circuit has 1,478 equations.
 
+## Truncation tolerance and desense in two runs
+
+With the smaller core the LO-running transients still cost nearly all of the sign-off run's
+CPU time. The step limit (10 ps, 30 ps in rx_300m) sets most steps, and the truncation test
+rejects a tenth of them near the clock edges. Twice the default truncation tolerance
+(`trtol=14`) removes most rejected steps and leaves the step limit alone. It is set in rx_1g,
+rx_300m, desense, nic_running, the receiver run of model_agreement, and the decks of
+`make power-split` and `make desense-point`.
+
+The runs below are rx_1g decks on the extracted core of commit f4613e5, six runs sharing the
+8 cores, with the CPU time that `/usr/bin/time` reports. The reference run halves the step
+limit to 5 ps at the default tolerance.
+
+| Corner | Setting | Iterations | Accepted points | CPU (s) | gain_db | rejection_db | s11_db |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | default tolerance, 10 ps (before) | 212,315 | 50,679 | 723 | 18.490 | 23.173 | -10.244 |
+| tt | trtol=14, 10 ps (now) | 169,637 | 43,406 | 579 | 18.508 | 23.227 | -10.244 |
+| tt | default tolerance, 5 ps (reference) | 256,586 | 78,405 | 879 | 18.506 | 23.238 | -10.235 |
+| ss_hot | default tolerance, 10 ps (before) | 167,669 | 46,443 | 577 | 15.855 | 24.770 | -8.472 |
+| ss_hot | trtol=14, 10 ps (now) | 153,551 | 43,406 | 531 | 15.852 | 24.772 | -8.465 |
+
+At tt gain and S11 move by 0.018 dB and under 0.001 dB, and rejection by 0.054 dB. That is
+just over 0.05 dB, and the move is toward the reference, which the old setting missed by 0.065 dB in rejection, while the new setting lies
+within 0.011 dB of it in all three figures. At ss_hot the three figures move by 0.007 dB at
+most. The same comparison on the old core at tt (commit b4ed8c7, reference at 5 ps) gave the
+new setting within 0.012 dB of the reference and the old one 0.061 dB off in S11.
+
+nic_running with `trtol=14` gave the same decays as before to 0.001 dB at tt and ss_hot
+(49.782 and 46.517 dB), and 54.05 dB at ff_cold against 54.04 dB.
+
+desense holds two transients, the receiver without and with the blocker, so it ran 20 to
+26 minutes a corner in a loaded whole run. It is now a command bench (meas/desense.py) that
+renders benches/desense.sp twice and runs the two transients as separate ngspice runs side by
+side, so no single run takes longer than rx_1g. Its CPU time is unchanged.
+
+### What was tried and not kept
+
+All on the extracted core at tt unless named, against the reference runs above.
+
+- A 20 ps step limit with `trtol=14` or `trtol=20`: 20 to 38% fewer iterations, but gain at
+  ss_hot moved by 0.08 dB, and rejection and S11 at tt by up to 0.07 and 0.2 dB (old core).
+- Trapezoidal integration at 10 to 20 ps: no fewer iterations at 10 ps, and errors of 0.05 to
+  0.19 dB in rejection or S11 at 15 and 20 ps (old core).
+- A square-wave clock with tanh edges from a B source, which sets no breakpoints: 11% fewer
+  iterations and figures within 0.015 dB of the reference at tt, but the image rejection at
+  ff_cold fell from 58.4 to 32.2 dB and nic_running's decay from 54.0 to 24.2 dB in the whole
+  run of 2898ea7 (failures/tanh_clock.md).
+- A kick at 75 or 100 ns in nic_running: the common-mode decay at ss_hot fell from 46.5 to
+  26.5 and 28.6 dB, because the start of the LO had not settled by then.
+- `ac dec 10` in the loops testbench: 244 s against 248 s at tt, since its operating points
+  take most of the run.
+- Looser Newton tolerances (`abstol=1e-10`, `vntol=1e-5`): 2% fewer iterations.
+
 ## Solver
 
 A 15 ns scratch run of the rx_1g deck at tt (extracted core, commit f979284, `rusage all`)
