@@ -94,10 +94,15 @@ module npath_rx_model (
     gv_sum = 0.0;
     cubic_sum = 0.0;
     for (int k = 0; k < 4; k++) begin
-      real across;
+      real across, held;
       across = v_rf - v_bb[k];
       g[k] = conduction(gate[k], 0.5 * (v_rf + v_bb[k]));
-      i_cubic[k] = g[k] * sw_c3 * across * across * across;
+      // The cubic term is fitted within 0.1 V. Past the voltage where it would make the
+      // conductance negative it is held, so a large blocker compresses instead of diverging.
+      held = across;
+      if (sw_c3 < 0.0 && 3.0 * sw_c3 * across * across < -1.0)
+        held = (across > 0.0 ? 1.0 : -1.0) * $sqrt(-1.0 / (3.0 * sw_c3));
+      i_cubic[k] = g[k] * sw_c3 * held * held * held;
       g_sum += g[k];
       gv_sum += g[k] * v_bb[k];
       cubic_sum += i_cubic[k];
