@@ -60,11 +60,16 @@ set num_threads=1
 * Which state the latches keep is a race against the rest of the receiver in that
 * transient, so a state that comes out wrong is tried again with another step.
 * reset drops the optran setting, so it is given again before every analysis.
+* A transient that fails leaves lost as it was, so the next step is tried. At ff MOS,
+* wcs capacitors, 1.32 V and -40 C only the 2 ns step gets through.
+let lost = 4
+if lost > 0
 set opstep = 10n
 optran 0 0 0 $opstep 2u 0
 op
 let half = v(vdd) / 2
 let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
+end
 if lost > 0
 set opstep = 5n
 optran 0 0 0 $opstep 2u 0
@@ -74,6 +79,13 @@ let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half)
 end
 if lost > 0
 set opstep = 20n
+optran 0 0 0 $opstep 2u 0
+op
+let half = v(vdd) / 2
+let lost = (v(xr0.lo0) lt half) + (v(xr1.lo90) lt half) + (v(xr2.lo180) lt half) + (v(xr3.lo270) lt half)
+end
+if lost > 0
+set opstep = 2n
 optran 0 0 0 $opstep 2u 0
 op
 let half = v(vdd) / 2

@@ -59,17 +59,18 @@ def main():
     lines.append("* Which state the latches keep is a race against the rest of the receiver in that")
     lines.append("* transient, so a state that comes out wrong is tried again with another step.")
     lines.append("* reset drops the optran setting, so it is given again before every analysis.")
+    lines.append("* A transient that fails leaves lost as it was, so the next step is tried. At ff MOS,")
+    lines.append("* wcs capacitors, 1.32 V and -40 C only the 2 ns step gets through.")
     held = " + ".join(f"(v(xr{n}.lo{phase[2:].lower()}) lt half)" for n, (_, _, _, phase) in enumerate(STATES))
-    for number, step in enumerate(("10n", "5n", "20n")):
-        if number:
-            lines.append("if lost > 0")
+    lines.append(f"let lost = {len(STATES)}")
+    for step in ("10n", "5n", "20n", "2n"):
+        lines.append("if lost > 0")
         lines.append(f"set opstep = {step}")
         lines.append(OPTRAN)
         lines.append("op")
         lines.append("let half = v(vdd) / 2")
         lines.append(f"let lost = {held}")
-        if number:
-            lines.append("end")
+        lines.append("end")
     phases = " ".join(f"v(xr{n}.lo{p})" for n in range(len(STATES)) for p in (0, 90, 180, 270))
     lines.append(f"wrdata phases.txt {phases}")
     for selector, stem, ret, fwd, cur in PROBES:
