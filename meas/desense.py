@@ -33,6 +33,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.desense")
     parser.add_argument("--record", default="clean.txt")
     parser.add_argument("--blocked", default="blocked.txt")
+    parser.add_argument("--lo", type=float, required=True)
     parser.add_argument("--offsets", required=True)
     parser.add_argument("--emf", type=float, required=True)
     parser.add_argument("--start", type=float, required=True)

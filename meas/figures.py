@@ -1,6 +1,7 @@
 """Figures of the receiver testbenches, printed as 'name = value' for signoff."""
 
 import argparse
+import itertools
 import os
 import sys
 
@@ -11,7 +12,7 @@ from meas.kick import decay_db, periodic_residue, worst
 from meas.loop import loop_gain, phase_margin
 from meas.phases import running_start
 from meas.startup import settle_time
-from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db, tone_dbm
+from meas.tones import db, gain_db, image_rejection_db, phasor, phasors, s11_db, settling_phasors, tone_dbm
 from meas.waves import read_complex, read_wrdata, window
 
 RX_VECTORS = ["rfin", "ioutp", "ioutn", "qoutp", "qoutn", "idd"]
@@ -39,20 +40,40 @@ def average(t, y, start, stop):
     return np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
-def receiver_phasors(path, frequencies, start, stop):
+def blocker_products(offsets):
+    """The wanted tone, the blocker and their products up to third order in the baseband."""
+    if len(offsets) != 2:
+        raise MeasError(f"offsets {offsets} are not a wanted tone and a blocker")
+    wanted, blocker = offsets
+    tones = [wanted, blocker]
+    for m, n in itertools.product(range(4), range(-3, 4)):
+        frequency = abs(m * blocker + n * wanted)
+        if abs(m) + abs(n) <= 3 and frequency > 0 and frequency not in tones:
+            tones.append(frequency)
+    return tones
+
+
+def receiver_phasors(path, frequencies, start, stop, period=0.0):
+    """I and Q output tones, with a quadratic drift term or, given the LO period, decaying terms."""
     waves = read_wrdata(path, RX_VECTORS)
     t, _ = waves["ioutp"]
     i_out = waves["ioutp"][1] - waves["ioutn"][1]
     q_out = waves["qoutp"][1] - waves["qoutn"][1]
-    # a quadratic drift term keeps the slow settling of the baseband out of the tones
-    i_tones = phasors(t, i_out, frequencies, start, stop, drift=DRIFT)
-    q_tones = phasors(t, q_out, frequencies, start, stop, drift=DRIFT)
+    if period:
+        i_tones = settling_phasors(t, i_out, frequencies, start, stop, period)
+        q_tones = settling_phasors(t, q_out, frequencies, start, stop, period)
+    else:
+        i_tones = phasors(t, i_out, frequencies, start, stop, drift=DRIFT)
+        q_tones = phasors(t, q_out, frequencies, start, stop, drift=DRIFT)
     return waves, {f: (i_tones[k], q_tones[k]) for k, f in enumerate(frequencies)}
 
 
 def rx(args):
     offsets = [float(x) for x in args.offsets.split(",")]
-    waves, found = receiver_phasors(record(args.record), offsets, args.start, args.stop)
+    if args.settling:
+        waves, found = receiver_phasors(record(args.record), blocker_products(offsets), args.start, args.stop, 1 / args.lo)
+    else:
+        waves, found = receiver_phasors(record(args.record), offsets, args.start, args.stop)
     wanted_i, wanted_q = found[offsets[0]]
     emit("gain_db", gain_db(wanted_i, args.emf))
     if len(offsets) > 1:
@@ -106,11 +127,12 @@ def power(args):
 
 
 def desense(args):
-    # every tone of the record goes into the fit, or the drift terms pick up the blocker
+    # every tone of the record goes into the fit, or the decaying terms pick up the blocker
     offsets = [float(x) for x in args.offsets.split(",")]
+    tones = blocker_products(offsets)
     gains = []
     for name in (args.record, args.blocked):
-        _, found = receiver_phasors(record(name), offsets, args.start, args.stop)
+        _, found = receiver_phasors(record(name), tones, args.start, args.stop, 1 / args.lo)
         gains.append(gain_db(found[offsets[0]][0], args.emf))
     emit("gain_db", gains[0])
     emit("gain_blocked_db", gains[1])
@@ -305,6 +327,7 @@ def main(argv=None):
     p.add_argument("--emission", action="store_true", help="LO leakage at RFIN at 1, 2 and 4 f_LO, in dBm into 50 Ohm")
     p.add_argument("--offsets-out", action="store_true", help="mean differential I and Q outputs over the window")
     p.add_argument("--nodes", default="", help="record of the I baseband nodes, for the error budget")
+    p.add_argument("--settling", action="store_true", help="output tones as desense reads them: wanted, blocker, their products, decaying terms")
     p.set_defaults(run=rx)
 
     p = sub.add_parser("power")
@@ -317,7 +340,8 @@ def main(argv=None):
     p = sub.add_parser("desense")
     p.add_argument("--record", default="clean.txt")
     p.add_argument("--blocked", default="blocked.txt")
-    p.add_argument("--offsets", required=True)
+    p.add_argument("--lo", type=float, required=True)
+    p.add_argument("--offsets", required=True, help="wanted tone and blocker")
     p.add_argument("--emf", type=float, required=True)
     p.add_argument("--start", type=float, required=True)
     p.add_argument("--stop", type=float, required=True)

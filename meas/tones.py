@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 
 from meas import MeasError
@@ -26,6 +28,101 @@ def phasors(t, y, frequencies, start, stop, step=1e-12, drift=0):
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
     tones = solution[drift + 1:]
     return [tones[2 * k] - 1j * tones[2 * k + 1] for k in range(len(frequencies))]
+
+
+SETTLING_CONSTANTS = np.geomspace(5e-9, 5e-6, 61)  # candidate time constants of the decays
+
+
+def period_mean(t, y, start, stop, period, points=10):
+    """Mean of y over one period centred on each of `points` samples a period, over the window.
+
+    The samples keep half a period clear of each end, so the record only needs to hold the
+    window. A tone of frequency f comes out scaled by sinc(f period).
+    """
+    fine = period / 1000
+    grid, samples = window(t, y, start, stop, fine)
+    sums = np.concatenate([[0.0], np.cumsum(samples)])
+    means = (sums[1000:] - sums[:-1000]) / 1000
+    centres = grid[: len(means)] + 0.5 * (period - fine)
+    keep = slice(0, len(means), 1000 // points)
+    return centres[keep], means[keep]
+
+
+def settling_phasors(t, y, frequencies, start, stop, period):
+    """Complex amplitudes of tones that ride on an offset still decaying through the window.
+
+    The record is averaged over each LO period first, which removes the LO ripple. The tones
+    are then fitted together with a constant and one decaying exponential, whose time
+    constant is the one that leaves the least residue. A polynomial in time cannot follow an
+    offset that falls by a factor of ten in the window, and what it leaves lands on a tone
+    of one period. A second decay is taken only where it halves the residue's RMS, because
+    one that is not needed trades against the wanted tone.
+    """
+    grid, samples = period_mean(t, y, start, stop, period)
+    fixed = [np.ones_like(grid)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * grid
+        fixed += [np.cos(phase), np.sin(phase)]
+    basis, _ = np.linalg.qr(np.column_stack(fixed))
+
+    def unfixed(columns):
+        return columns - basis @ (basis.T @ columns)
+
+    # the residue of the whole fit is what the decays leave of the samples' unfixed part
+    rest = unfixed(samples)
+
+    def residue(constants):
+        decaying = unfixed(np.column_stack([np.exp(-(grid - start) / c) for c in constants]))
+        weights, *_ = np.linalg.lstsq(decaying, rest, rcond=None)
+        left = rest - decaying @ weights
+        return float(left @ left)
+
+    decaying = unfixed(np.exp(-np.divide.outer(grid - start, SETTLING_CONSTANTS)))
+    gram = decaying.T @ decaying
+    projections = decaying.T @ rest
+    ratio = SETTLING_CONSTANTS[1] / SETTLING_CONSTANTS[0]
+
+    def search(decays):
+        # coarse search over the candidates
+        best, least = None, np.inf
+        for indices in itertools.combinations(range(len(SETTLING_CONSTANTS)), decays):
+            chosen = list(indices)
+            try:
+                explained = projections[chosen] @ np.linalg.solve(gram[np.ix_(chosen, chosen)], projections[chosen])
+            except np.linalg.LinAlgError:
+                continue
+            if rest @ rest - explained < least:
+                best, least = SETTLING_CONSTANTS[chosen], rest @ rest - explained
+        if best is None:
+            raise MeasError("no decaying terms fit the record")
+
+        # finer search, one time constant at a time
+        for _ in range(3):
+            for index in range(decays):
+                trials = [best.copy() for _ in range(21)]
+                for trial, factor in zip(trials, np.geomspace(1 / ratio, ratio, 21)):
+                    trial[index] *= factor
+                best = trials[int(np.argmin([residue(trial) for trial in trials]))]
+        return best
+
+    best = search(1)
+    second = search(2)
+    if residue(second) < 0.25 * residue(best):
+        best = second
+
+    columns = np.column_stack(fixed + [np.exp(-(grid - start) / c) for c in best])
+    solution, *_ = np.linalg.lstsq(columns, samples, rcond=None)
+
+    # a tone left out of the list would bend the decays, so the fit must explain the record
+    left = np.std(samples - columns @ solution)
+    if left > 0.01 * np.std(samples):
+        raise MeasError(f"the tones and decays leave {left:.3g} V of {np.std(samples):.3g} V unexplained")
+
+    tones = solution[1 : 1 + 2 * len(frequencies)]
+    return [
+        (tones[2 * k] - 1j * tones[2 * k + 1]) / np.sinc(frequency * period)
+        for k, frequency in enumerate(frequencies)
+    ]
 
 
 def phasor(t, y, frequency, start, stop, step=1e-12, drift=0):

@@ -57,7 +57,7 @@ def test_a_run_renders_its_template_and_reports_a_stopped_ngspice(corner, monkey
 def test_desense_waits_for_both_runs_before_it_fails(corner, monkeypatch, capsys):
     # the blocked run fails at once, the clean one only after a second
     fake_ngspice(corner, monkeypatch, 'case "$2" in blocked.sp) exit 1 ;; esac\nsleep 1\necho done > clean.done\n')
-    code = desense.main(["--offsets", "5e6,40e6", "--emf", "6.325e-3", "--start", "150e-9", "--stop", "350e-9"])
+    code = desense.main(["--lo", "1e9", "--offsets", "5e6,40e6", "--emf", "6.325e-3", "--start", "150e-9", "--stop", "350e-9"])
     assert code == 1
     assert "blocked.sp" in capsys.readouterr().err
     assert (corner / "clean.done").is_file()

@@ -14,7 +14,7 @@ def write_record(path, wanted, blocker, offset, constant, products=0.0):
     Every record also holds a slower start-up decay and LO ripple at 1 and 2 GHz. products
     is the peak of each blocker product at 35, 45, 75, 85 and 120 MHz.
     """
-    t = np.arange(0.0, 460e-9 + 1e-12, 5e-12)
+    t = np.arange(0.0, 460e-9 + 1e-12, 10e-12)
     i_diff = (
         wanted * np.cos(2 * np.pi * 5e6 * t + 0.3)
         + blocker * np.cos(2 * np.pi * 40e6 * t - 1.1)
@@ -63,3 +63,22 @@ def test_drop_holds_when_the_window_moves(tmp_path, monkeypatch, capsys):
     assert max(drops) - min(drops) < 0.02
     assert np.mean(drops) == pytest.approx(0.7, abs=0.02)
 
+
+def test_a_tone_outside_the_fit_fails(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "clean.txt", WANTED, 0.0, 10e-3, 80e-9)
+    write_record(tmp_path / "blocked.txt", WANTED, BLOCKER, 130e-3, 80e-9)
+    t = np.loadtxt(tmp_path / "blocked.txt")
+    t[:, 3] += 2e-3 * np.cos(2 * np.pi * 22e6 * t[:, 2])
+    np.savetxt(tmp_path / "blocked.txt", t)
+    assert read_desense(tmp_path, monkeypatch, capsys, 150e-9)[0] == 1
+
+
+def test_rx_reads_the_blocked_gain_as_desense_does(tmp_path, monkeypatch, capsys):
+    blocked = WANTED * 10 ** (-1.2 / 20)
+    write_record(tmp_path / "rx.txt", blocked, BLOCKER, 130e-3, 80e-9, products=0.3e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["rx", "--lo", "1e9", "--offsets", "5e6,40e6", "--emf", str(EMF),
+                 "--start", "150e-9", "--stop", "350e-9", "--settling"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(available_db(blocked), abs=0.01)
+    assert float(printed["rejection_db"]) == pytest.approx(20 * np.log10(blocked / BLOCKER), abs=0.01)

@@ -108,7 +108,7 @@ def test_desense_drop(tmp_path, monkeypatch, capsys):
     write_rx(tmp_path / "clean.txt", gain5=10.0, gain40=0.0, gamma=0.2)
     write_rx(tmp_path / "blocked.txt", gain5=10.0 * 10 ** (-0.7 / 20), gain40=400.0, gamma=0.2)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["desense", "--offsets", "5e6,40e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"]) == 0
+    assert main(["desense", "--lo", "1e9", "--offsets", "5e6,40e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_drop_db"]) == pytest.approx(0.7, abs=0.01)
 
@@ -117,7 +117,7 @@ def test_desense_gain_rise_reads_negative(tmp_path, monkeypatch, capsys):
     write_rx(tmp_path / "clean.txt", gain5=10.0, gain40=0.0, gamma=0.2)
     write_rx(tmp_path / "blocked.txt", gain5=12.0, gain40=0.0, gamma=0.2)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    main(["desense", "--offsets", "5e6,40e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"])
+    main(["desense", "--lo", "1e9", "--offsets", "5e6,40e6", "--emf", str(EMF), "--start", "300e-9", "--stop", "500e-9"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_drop_db"]) == pytest.approx(-1.58, abs=0.01)
 
