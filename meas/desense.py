@@ -6,7 +6,7 @@ import sys
 
 from meas import MeasError, run_command
 from meas.decks import ROOT, Decks
-from meas.figures import desense
+from meas.figures import desense, desense_arguments
 
 BLOCKER_EMF = 0.2518  # -8 dBm available from the 50 Ohm port
 
@@ -31,13 +31,7 @@ def both(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.desense")
-    parser.add_argument("--record", default="clean.txt")
-    parser.add_argument("--blocked", default="blocked.txt")
-    parser.add_argument("--lo", type=float, required=True)
-    parser.add_argument("--offsets", required=True)
-    parser.add_argument("--emf", type=float, required=True)
-    parser.add_argument("--start", type=float, required=True)
-    parser.add_argument("--stop", type=float, required=True)
+    desense_arguments(parser)
     parser.set_defaults(run=both)
     return run_command(parser.parse_args(argv))
 

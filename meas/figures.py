@@ -139,6 +139,17 @@ def desense(args):
     emit("gain_drop_db", gains[0] - gains[1])
 
 
+def desense_arguments(parser):
+    """The arguments of desense, which meas.desense takes as well."""
+    parser.add_argument("--record", default="clean.txt")
+    parser.add_argument("--blocked", default="blocked.txt")
+    parser.add_argument("--lo", type=float, required=True)
+    parser.add_argument("--offsets", required=True, help="wanted tone and blocker")
+    parser.add_argument("--emf", type=float, required=True)
+    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("--stop", type=float, required=True)
+
+
 def kick(args):
     waves = read_wrdata(record(args.record), ["bbip", "bbin", "bbqp", "bbqn", "ioutp", "ioutn", "qoutp", "qoutn"])
     t, _ = waves["bbip"]
@@ -338,13 +349,7 @@ def main(argv=None):
     p.set_defaults(run=power)
 
     p = sub.add_parser("desense")
-    p.add_argument("--record", default="clean.txt")
-    p.add_argument("--blocked", default="blocked.txt")
-    p.add_argument("--lo", type=float, required=True)
-    p.add_argument("--offsets", required=True, help="wanted tone and blocker")
-    p.add_argument("--emf", type=float, required=True)
-    p.add_argument("--start", type=float, required=True)
-    p.add_argument("--stop", type=float, required=True)
+    desense_arguments(p)
     p.set_defaults(run=desense)
 
     p = sub.add_parser("kick")
