@@ -227,10 +227,11 @@ Review of the second receiver's plan
 
 The plan for a quieter receiver, a smaller core and two more drawn blocks was reviewed by
 reading it against the first receiver's records, with hand calculations on the as-built
-values. The findings below came with the quieter receiver. Finding 19 (the receiver's MIM
-against the kit's recommendation) comes with the smaller core. "Met" and "missed" name the
-whole sign-off run of commit 33c437d (.ci/run on a clean clone), whose receiver benches read
-the redrawn core extracted.
+values. The findings below came with the quieter receiver, finding 19 (the receiver's MIM
+against the kit's recommendation) with the smaller core, and findings 24 and 25 with the
+desense measurement and the documents of the smaller core. "Met" and "missed" name the whole
+sign-off run of commit 33c437d (.ci/run on a clean clone), whose receiver benches read the
+redrawn core extracted, and for findings 19, 24 and 25 the whole run of commit a9d499c.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +260,18 @@ the redrawn core extracted.
        margin at the locked corners (ff_cold), 64.3 at ss MOS with bcs passives, 1.08 V and
        -40 C, and 84.5 at ff MOS, 1.08 V and 125 C; desense 0.60 dB worst (ff_cold). Stretch
        row noise_figure, missed (below).
+   * - 19
+     - The core's MIM target (174,800 um^2) is the kit's recommendation for a whole chip.
+       After the split the receiver still holds about 313,000 um^2, so every drawn block
+       passes MIM.gR while the IP is 1.8 times over.
+     - medium
+     - The shunt capacitance is split into C_d across each pair and C_cm to VSS (56.9 pF and
+       16.2 pF), so the core holds 169,363 um^2 of MIM against 396,154 um^2 before. The
+       datasheet states the whole receiver's MIM, 325,421 um^2 (C_ac 66,603, both TIAs
+       87,990, bias 1,466 um^2), 1.86 times the recommendation, and signoff/pending lists
+       it as receiver_mim_um2.
+     - The core's drc check in signoff/npath_core.toml. Met: DRC clean including MIM.gR.
+       The receiver's total is not met and stays in signoff/pending.
    * - 20
      - A VBB that follows the sinks' V_DSAT fully spans a ratio of 1.38 over the corners, so
        bias_startup fails its 10% window at a locked corner.
@@ -304,3 +317,17 @@ the redrawn core extracted.
        the extracted core at tt, where the model gives -3.7 dBm (both on the circuits of
        commit 539a710).
      - `make datasheet-curves` and `make desense-point`, outside CI (doc/datasheet.rst).
+   * - 24
+     - desense's quadratic drift term left the blocker's decaying offset on the wanted tone,
+       so the drop moved 0.65 dB with the window.
+     - medium
+     - Decaying term and blocker products on the LO-period average
+       (failures/desense_window.md).
+     - tests/test_desense.py, row desense (0.38 to 0.67 dB).
+   * - 25
+     - Documents gave the previous core's figures, emission without mismatch as a die's, and
+       clock-held offsets unlabelled.
+     - medium
+     - Figures from the whole run of a9d499c or named with their runs, an emission caveat,
+       offset rows named clock held.
+     - That run's values.csv.

@@ -7,19 +7,74 @@ crossings of those corners, the image rejection depends on matching in the clock
 every bench starts the divider from a defined state. We ran these three cases as make
 targets outside CI, because together they take longer than the 30 minutes CI aims at.
 
-The figures of the second receiver's crossed corners read the extracted core where the
-sign-off configuration does. Every figure of the first receiver below is from the schematic
-with estimated wire loads, simulated in ngspice 45, and none is from an extracted layout or
-from the model. sweeps/rx_mismatch.toml and sweeps/divider_start.toml were not rerun on the
-second receiver.
+The figures of the crossed corners read the extracted core where the sign-off
+configuration does, and loops and bias_startup read the schematic. Every figure of the first
+receiver below is from the schematic with estimated wire loads, simulated in ngspice 45, and
+none is from an extracted layout or from the model. sweeps/divider_start.toml was not rerun
+after the first receiver.
 
-## Crossed corners of the second receiver
+## Crossed corners with the split shunt capacitor
+
+`make crossed-corners` runs sweeps/crossed_loops.toml (loops and bias_startup at ff_hot_low
+and ss_cold_low_bcs, where they once failed) and sweeps/crossed.toml (rx_1g and nic_stopped
+at all five crossings, loops and bias_startup at the other three). Both ran with
+`signoff run -j 2` on commit 1420792. sweeps/crossed_loops.toml gave SIGNOFF PASS.
+sweeps/crossed.toml gave SIGNOFF FAIL on the loops testbench at ff_cold_high_wcs alone,
+whose operating-point transient failed with every step it tried, so that no loop was
+measured (failures/loops_op_crossed.md). Every other row was met at every crossing. With the
+testbench of commit b398897, `signoff sim sweeps/crossed.toml loops --corner
+ff_cold_high_wcs` ran every analysis, but signoff still gave no value, because the failed
+first step leaves its error in the ngspice log. The margins of that column (a) were read from
+the records of the same run by its post script, `python3 -m meas.figures loops` with
+SIGNOFF_DIR set to the run folder and SIGNOFF_VDD=1.32, and signoff/pending lists the
+crossing.
+
+| Figure | Limit | ff_hot_low | ss_cold_low_bcs | ff_cold_high_wcs | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 16.96 | 18.48 | 18.55 | 18.52 | 18.49 |
+| Rejection, 40 over 5 MHz (dB) | >= 18 | 23.54 | 22.63 | 23.48 | 23.26 | 23.21 |
+| S11, LO 1.0 GHz (dB) | <= -8 | -9.27 | -11.33 | -9.14 | -10.30 | -10.20 |
+| Image rejection (dB) | >= 25 | 45.9 | 36.6 | 47.8 | 47.9 | 44.5 |
+| TIA differential phase margin (deg) | >= 55 | 85.3 | 81.8 | 82.8 (a) | 83.9 | 83.4 |
+| TIA common-mode phase margin (deg) | >= 55 | 86.8 | 68.6 | 75.8 (a) | 78.3 | 79.2 |
+| NIC common-mode phase margin (deg) | >= 55 | 64.6 | 69.5 | 63.4 (a) | 62.9 | 63.4 |
+| VOCM buffer phase margin (deg) | >= 55 | 83.1 | 78.1 | 82.5 (a) | 81.8 | 81.7 |
+| Kick decay, clock held (dB) | >= 20 | 53.9 | 67.2 | 49.3 | 55.8 | 55.7 |
+| Bias start-up (us) | <= 10 | 0 | 0.66 | 0 | 0 | 0 |
+| Power, 2 GHz clock (mW) | | 13.35 | 13.79 | 15.96 | 16.12 | 15.14 |
+
+Against the single 130 pF shunt capacitor (the table below), S11 lost 0.4 to 0.5 dB at the
+crossings, as at the locked corners, and the lowest S11 is -9.14 dB at ff_cold_high_wcs. The
+NIC common-mode margin fell by 3 to 5 degrees at four crossings and by 0.4 degrees at
+ff_hot_low, to 62.9 degrees worst, and the TIA common-mode margin rose by 2 to 4 degrees. The
+lowest image rejection, 36.6 dB at ss_cold_low_bcs, is where it was.
+
+## Image rejection under mismatch with the split shunt capacitor
+
+`make rx-mismatch` runs rx_1g at tt with the 8 fixed seeds of the locked mismatch rows
+(`signoff run -j 2 sweeps/rx_mismatch.toml` on commit 1420792, extracted core). Its verdict
+was SIGNOFF PASS.
+
+| Figure | Row | Min | Max | Mean | Sigma |
+| --- | --- | --- | --- | --- | --- |
+| Image rejection (dB) | >= 25 | 35.77 | 67.19 | 48.56 | 10.21 |
+| Gain, LO 1.0 GHz (dB) | >= 10 | 18.39 | 18.64 | 18.49 | 0.08 |
+| I output offset, LO running (mV) | | -22.4 | 10.7 | -1.7 | 10.6 |
+| Q output offset, LO running (mV) | | -25.9 | 20.2 | 5.3 | 14.8 |
+
+The image rejection by seed is 35.8, 45.9, 42.8, 50.1, 67.2, 59.6, 42.5 and 44.6 dB (seeds 1 to
+8), so every sample keeps at least 10.8 dB of margin. The first receiver's samples spread from
+37.5 to 53.7 dB (below). The offsets with the LO running, mean plus and minus three sigma, are
+-33.5 to 30.1 mV on I and -39.0 to 49.6 mV on Q, against -119 to 100 mV and -147 to 146 mV on
+the first receiver's schematic.
+
+## Crossed corners of the second receiver, single shunt capacitor
 
 `make crossed-corners` on commit 539a710 (circuits of the sign-off run of 33c437d; rx_1g and
 nic_stopped on the extracted core, loops and bias_startup on the schematic) gave SIGNOFF PASS,
 every row met at every crossing it runs. loops and bias_startup at ff_hot_low and
-ss_cold_low_bcs run in CI (signoff/npath_rx_crossed.toml), so sweeps/crossed.toml runs them at
-the other three crossings only. Their figures at the two CI crossings are from the sign-off
+ss_cold_low_bcs then ran in CI (signoff/npath_rx_crossed.toml, now sweeps/crossed_loops.toml),
+so sweeps/crossed.toml ran them at the other three crossings only. Their figures at the two CI crossings are from the sign-off
 run of 33c437d.
 
 | Figure | Limit | ff_hot_low | ss_cold_low_bcs | ff_cold_high_wcs | sf | fs |

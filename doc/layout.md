@@ -182,49 +182,18 @@ which draws three parts of XM1 and five of XM2.
 
 ## Receiver on the extracted core
 
-These runs are from the previous layout, with the 16-unit shunt capacitor per node, and were
-not taken again after the split. `signoff sim signoff/npath_rx.toml BENCH --corner CORNER` on
-commits 64b6147 to 8715d8a (one layout), with the extracted core and the other blocks as
-schematics, and the same run with `--schematic` (schematic core, without RF or baseband wire
-loads, since those routes are drawn in the core):
+The split was measured on the whole receiver with the extracted core before and after it,
+with the same testbenches. Before is the sign-off run of 33c437d (16-unit shunt capacitor per
+node), after is the whole run of f4613e5 (C_d and C_cm), both rx_1g with the default
+truncation tolerance:
 
-| Bench, corner | Figure | Schematic | Extracted core |
-| --- | --- | --- | --- |
-| rx_1g, tt | gain (dB) | 18.29 | 18.32 |
-| | rejection (dB) | 23.28 | 23.29 |
-| | S11 (dB) | -11.29 | -11.09 |
-| | image rejection (dB) | 50.8 | 46.1 |
-| | power (mW) | 15.69 | 15.40 |
-| rx_1g, ss_hot | gain (dB) | 15.58 | 15.67 |
-| | rejection (dB) | 24.68 | 24.60 |
-| | S11 (dB) | -9.41 | -9.32 |
-| | image rejection (dB) | 39.6 | 39.6 |
-| | power (mW) | 13.21 | 13.02 |
-| rx_300m, ss_hot | gain (dB) | | 16.42 |
-| | S11 (dB) | | -11.78 |
-| nic_stopped, tt | kick decay (dB) | 50.0 | 50.0 |
-| noise, tt | noise figure estimate (dB) | 10.47 | 10.47 |
-| | NIC share of the output noise | 55.6% | 55.6% |
-| | TIA share of the output noise | 33.4% | 33.4% |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- |
+| S11 before / after (dB) | -10.74 / -10.24 | -8.71 / -8.47 | -10.50 / -10.18 | -10.06 / -9.72 |
+| Gain before / after (dB) | 18.61 / 18.49 | 15.92 / 15.85 | 17.35 / 17.27 | 20.21 / 20.13 |
+| Rejection before / after (dB) | 23.16 / 23.17 | 24.70 / 24.77 | 24.40 / 24.46 | 21.51 / 21.59 |
 
-That drawn core cost 0.09 dB of S11 at ss_hot, the tightest row, which keeps 1.32 dB of
-margin, and 0.21 dB at tt. The kick decay and the noise figure move by less than 0.01 dB.
-Image rejection drops by 4.7 dB at tt and stays 21 dB above its limit, as it did with the
-previous sizes. The extracted core drew 0.2 to 0.3 mW less. Neither cause was traced.
-
-ngspice reported these times for the runs above (one thread, two runs at once on a shared
-machine):
-
-| Run | Schematic | Extracted core |
-| --- | --- | --- |
-| rx_1g, tt | 432.2 s | 822.5 s |
-| rx_1g, ss_hot | 298.5 s | 691.7 s |
-| rx_300m, ss_hot | | 403.8 s |
-| nic_stopped, tt | 3.6 s | 9.1 s |
-| noise, tt | 1.4 s | 2.1 s |
-
-The extracted core about doubles the time of rx_1g (1.9 times at tt, 2.3 times at ss_hot).
-With the previous sizes the two took about the same time. The merged netlist then held 756
-coupling capacitors, 472 of them under 1 fF, and holds 732, 469 of them under 1 fF, after
-the split. desense and nic_running were not run on it yet, and the whole sign-off run of
-signoff/npath_rx.toml should be timed again before CI relies on it.
+The split costs 0.24 dB of S11 at ss_hot, the tightest corner, which keeps 0.47 dB of margin,
+and 0.3 to 0.5 dB at the other corners. Gain falls by less than 0.12 dB and rejection moves by
+less than 0.08 dB. The trial on the schematic core had given 0.23 dB at ss_hot
+(doc/design_notes.md).
