@@ -101,7 +101,7 @@ VALUES ?= build/signoff/npath_rx/spec/values.csv
 VALUES_RUN ?= signoff run of signoff/npath_rx.toml on $(shell git describe --always --dirty)
 
 datasheet-values:
-	{ echo "# $(VALUES_RUN)"; cat $(VALUES); } > doc/records/signoff_values.csv
+	{ echo "# make datasheet-values from the $(VALUES_RUN)"; cat $(VALUES); } > doc/records/signoff_values.csv
 
 # The datasheet's plots from the records in doc/records
 datasheet-plots:

@@ -321,13 +321,13 @@ redrawn core extracted, and for findings 19, 24 and 25 the whole run of commit a
      - desense's quadratic drift term left the blocker's decaying offset on the wanted tone,
        so the drop moved 0.65 dB with the window.
      - medium
-     - Decaying term and blocker products on the LO-period average
+     - Decaying term and blocker products on LO-period averages
        (failures/desense_window.md).
-     - tests/test_desense.py, row desense (0.38 to 0.67 dB).
+     - tests/test_desense.py, row desense. Met: 0.38 to 0.67 dB.
    * - 25
      - Documents gave the previous core's figures, emission without mismatch as a die's, and
        clock-held offsets unlabelled.
      - medium
-     - Figures from the whole run of a9d499c or named with their runs, an emission caveat,
+     - Figures from the whole run of a9d499c or naming their runs, an emission caveat,
        offset rows named clock held.
-     - That run's values.csv.
+     - That run's values.csv. Met.

@@ -79,7 +79,8 @@ These notes give the reasons behind values that are too long for a comment besid
   and which a quadratic does not follow. desense therefore averages each record over one LO
   period and fits the wanted tone, the blocker and their products up to third order together
   with a constant and a decaying exponential. Its drop at tt holds within 0.004 dB for
-  windows starting between 125 and 250 ns (doc/failures/desense_window.md).
+  windows starting between 125 and 250 ns (extracted core, tt records of b398897 run to
+  460 ns, doc/failures/desense_window.md).
 - Every run uses reltol = 1e-3 with Gear integration. On the tt netlist it moved gain,
   rejection and S11 of rx_1g by less than 0.03 dB against reltol = 1e-4 and halved the time
   points (doc/failures/cpu_time.md).
