@@ -48,7 +48,7 @@ def blocker_products(offsets):
     tones = [wanted, blocker]
     for m, n in itertools.product(range(4), range(-3, 4)):
         frequency = abs(m * blocker + n * wanted)
-        if abs(m) + abs(n) <= 3 and frequency > 0 and frequency not in tones:
+        if m + abs(n) <= 3 and frequency > 0 and frequency not in tones:
             tones.append(frequency)
     return tones
 

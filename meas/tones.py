@@ -39,12 +39,13 @@ def period_mean(t, y, start, stop, period, points=10):
     The samples keep half a period clear of each end, so the record only needs to hold the
     window. A tone of frequency f comes out scaled by sinc(f period).
     """
-    fine = period / 1000
+    steps = 1000  # interpolated samples a period
+    fine = period / steps
     grid, samples = window(t, y, start, stop, fine)
     sums = np.concatenate([[0.0], np.cumsum(samples)])
-    means = (sums[1000:] - sums[:-1000]) / 1000
+    means = (sums[steps:] - sums[:-steps]) / steps
     centres = grid[: len(means)] + 0.5 * (period - fine)
-    keep = slice(0, len(means), 1000 // points)
+    keep = slice(0, len(means), steps // points)
     return centres[keep], means[keep]
 
 
